@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """Raised when a measure cannot give a trustworthy answer."""
