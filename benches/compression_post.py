@@ -1,0 +1,116 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+from trsw_measures import MeasureError, input_p1db, read_table, tone_amplitude, worst
+
+F0 = 2e9
+LOAD_OHM = 50.0
+STEP = 20e-9
+SETTLE = 10e-9
+LEVELS = 13
+BYPASSES = {"xbystx": "gsc_tx", "xbyhtx": "ghc_tx", "xbysrx": "gsc_rx", "xbyhrx": "ghc_rx"}
+GATED = ["xbystx", "xbysrx"]
+
+
+def dbm(watts):
+    return 10.0 * math.log10(watts / 1e-3)
+
+
+def stack_nodes(table, bypass, keep):
+    """Drain, source and body of each device of one bypass stack, drive side first."""
+    def node(name):
+        return table[f"xcore.{bypass}.{name}"][keep]
+
+    drains = [node("x0"), node("x1"), node("x2")]
+    sources = [node("x1"), node("x2"), table[f"xcore.{BYPASSES[bypass]}"][keep]]
+    bodies = [node("bb1"), node("bb2"), node("bb3")]
+    return drains, sources, bodies, node("dnwb")
+
+
+def junction_forward(table, bypass, keep):
+    """Largest forward bias of a drain or source junction, and of a well junction."""
+    drains, sources, bodies, well = stack_nodes(table, bypass, keep)
+    diffusion = [np.max(body - side) for body, drain, source in zip(bodies, drains, sources)
+                 for side in (drain, source)]
+    wells = [np.max(body - well) for body in bodies]
+    return worst(diffusion, "max"), worst(wells, "max")
+
+
+def device_stress(table, bypass, keep):
+    """Largest drain-source and gate-terminal voltage over the devices of one stack."""
+    drains, sources, _, _ = stack_nodes(table, bypass, keep)
+    gates = [table[f"xcore.{bypass}.gb{index}"][keep] for index in (1, 2, 3)]
+    vds = [np.max(np.abs(drain - source)) for drain, source in zip(drains, sources)]
+    vg = [np.max(np.abs(gate - side)) for gate, drain, source in zip(gates, drains, sources)
+          for side in (drain, source)]
+    return worst(vds, "max"), worst(vg, "max")
+
+
+def junction_current(table, forward):
+    """Source junction current of the reference device at a forward bias, from its ramp."""
+    bias = table["refb"]
+    current = table["vrefs#branch"]
+    if forward <= bias[0]:
+        return 0.0
+    if forward > bias[-1]:
+        raise MeasureError(f"forward bias {forward:.3f} V is beyond the reference ramp")
+    return float(np.interp(forward, bias, current))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    columns = ["amp", "ant", "refb", "vrefs#branch"]
+    for bypass, common in BYPASSES.items():
+        columns += [f"xcore.{bypass}.{name}" for name in ("x0", "x1", "x2", "bb1", "bb2", "bb3", "dnwb")]
+        columns.append(f"xcore.{common}")
+    for bypass in GATED:
+        columns += [f"xcore.{bypass}.gb{index}" for index in (1, 2, 3)]
+    table = read_table(os.path.join(folder, "compression.txt"), columns, min_rows=5000)
+    time = table["time"]
+    if time[-1] < LEVELS * STEP - 1e-12:
+        raise MeasureError(f"the record ends at {time[-1] * 1e9:.1f} ns, before the last level")
+
+    # gain at each level, over the last half of the level
+    pin = []
+    pout = []
+    for level in range(LEVELS):
+        start = level * STEP + SETTLE
+        stop = (level + 1) * STEP
+        keep = (time >= start) & (time <= stop)
+        source_peak = float(np.median(table["amp"][keep]))
+        if source_peak <= 0.0:
+            raise MeasureError(f"no source amplitude in level {level}")
+        pin.append(dbm(source_peak ** 2 / (8.0 * LOAD_OHM)))
+        amplitude = tone_amplitude(time, table["ant"], F0, start, stop)
+        pout.append(dbm(amplitude ** 2 / (2.0 * LOAD_OHM)))
+    ip1db = input_p1db(pin, pout)
+    gain = [out - into for into, out in zip(pin, pout)]
+
+    # bypass stacks over the 20 dBm level, on and off throw
+    level_20 = int(np.argmin(np.abs(np.array(pin) - 20.0)))
+    if abs(pin[level_20] - 20.0) > 0.1:
+        raise MeasureError(f"no 20 dBm level in the sweep (nearest {pin[level_20]:.2f} dBm)")
+    keep = (time >= level_20 * STEP + SETTLE) & (time <= (level_20 + 1) * STEP)
+    forward = [junction_forward(table, bypass, keep) for bypass in BYPASSES]
+    diffusion_forward = worst([pair[0] for pair in forward], "max")
+    well_forward = worst([pair[1] for pair in forward], "max")
+    stress = [device_stress(table, bypass, keep) for bypass in GATED]
+
+    print(f"gain_small_db = {gain[0]:.4f}")
+    print(f"gain_20dbm_db = {gain[level_20]:.4f}")
+    print(f"bypass_junction_fwd_v = {diffusion_forward:.4f}")
+    print(f"bypass_junction_ua = {1e6 * junction_current(table, diffusion_forward):.4g}")
+    print(f"bypass_well_fwd_v = {well_forward:.4f}")
+    print(f"bypass_vds_max_v = {worst([pair[0] for pair in stress], 'max'):.3f}")
+    print(f"bypass_vg_max_v = {worst([pair[1] for pair in stress], 'max'):.3f}")
+    print(f"ip1db_dbm = {ip1db:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"compression_post: {error}")

@@ -1,0 +1,139 @@
+* trsw_throw
+.subckt trsw_throw ANT RF GS GSC GH GHC VDDH VSS
+
+* well junctions
+* the kit's pw2dn and ps2dn subcircuits scale their series resistance 1e12 too low (9e-10 ohm um2),
+* which leaves ngspice with no operating point on a well fed through a resistor, and ngspice-45's
+* sidewall charge stops the time step once such a junction nears forward bias. each junction is
+* therefore two plain diodes on the kit's corner parameters, one for the area and one for the edge
+* (its area given as the perimeter), with the 900 ohm um2 of the kit's standalone diode files
+.model pwell_dnwell d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cta=0.0016157
++ tpb=0.0025003 js=1.4693e-17 n=1.0791 rs=900 ik=2080 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv=0.00106 eg=1.17 xti=3.0 tref=30
+.model pwell_dnwell_edge d level=3 tlevc=1 cj={3.743e-16*sw_func_pw_dnw_cj} mj=0.23357 pb=0.5348
++ cta=0.0008 tpb=0.001675 js=7.41e-18 n=1.0791 rs=900 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv=0.00106 eg=1.17 xti=3.0 tref=30
+.model dnwell_psub d level=3 tlevc=1 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348 cta=0.0016157
++ tpb=0.0025003 js=6.1049e-17 n=1.0791 rs=900 ik=2080 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv=0.00106 eg=1.17 xti=1.0 tref=30
+.model dnwell_psub_edge d level=3 tlevc=1 cj={8.1664e-16*sw_func_dnw_sub_cj} mj=0.20024 pb=0.5348
++ cta=0.0008 tpb=0.001675 js=8.1115e-16 n=1.0791 rs=900 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv=0.00106 eg=1.17 xti=1.0 tref=30
+
+* series stack, ANT side first
+* 1.25 mm sits near the loss minimum at ss_1v62_85. wider devices add more junction capacitance
+* than they take off in on-resistance
+XMS1 ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
+XMS2 NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
+XMS3 NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
+XMS4 NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
+
+* series gate network
+* 160k with the 9 pF of the stack gives 1.3 us with the bypass off
+XRGCS GS GSC VSS sky130_fd_pr__res_high_po W=0.35 L=159.6
+* 2.5k keeps rg*cg near 6 ns, still 60 times the gate's reactance at 2 GHz
+XRGS1 GSC GS1 VSS sky130_fd_pr__res_high_po W=0.69 L=4.19
+XRGS2 GSC GS2 VSS sky130_fd_pr__res_high_po W=0.69 L=4.19
+XRGS3 GSC GS3 VSS sky130_fd_pr__res_high_po W=0.69 L=4.19
+XRGS4 GSC GS4 VSS sky130_fd_pr__res_high_po W=0.69 L=4.19
+
+* series drain-source bias
+XRDSS1 ANT NS1 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSS2 NS1 NS2 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSS3 NS2 NS3 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSS4 NS3 RF VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+
+* series swing sharing
+* an off stack takes the swing from ANT, so the two devices nearest ANT get the capacitance that
+* evens the ladder. a partly even ladder saves 0.07 dB of loss, but under a steady 20 dBm the off
+* gates drift up by 0.1 to 0.25 V and the device nearest ANT then crosses threshold at ff_1v98_85
+XCCS1 ANT NS1 sky130_fd_pr__cap_mim_m3_1 W=16.58 L=16.58
+XCCS2 NS1 NS2 sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
+
+* series p-wells
+* 100k holds each p-well at 0 V against leakage yet floats it at 2 GHz
+XRBS1 BS1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBS2 BS2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBS3 BS3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBS4 BS4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+* p-well 113 x 15.5 um per device
+DPWS1 BS1 DNWS pwell_dnwell area=1752
+DPWS1E BS1 DNWS pwell_dnwell_edge area=257
+DPWS2 BS2 DNWS pwell_dnwell area=1752
+DPWS2E BS2 DNWS pwell_dnwell_edge area=257
+DPWS3 BS3 DNWS pwell_dnwell area=1752
+DPWS3E BS3 DNWS pwell_dnwell_edge area=257
+DPWS4 BS4 DNWS pwell_dnwell area=1752
+DPWS4E BS4 DNWS pwell_dnwell_edge area=257
+
+* series deep n-well
+* biased through a resistor so that its substrate junction stays in series with the p-wells.
+* tied hard to VDDH, the loss rises by more than 1 dB
+XRDNWS VDDH DNWS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+* 119 x 77 um around the four p-wells
+DSUBS VSS DNWS dnwell_psub area=9163
+DSUBSE VSS DNWS dnwell_psub_edge area=392
+
+* shunt stack, RF side first
+* 360 um each keeps isolation above 30 dB at a small cost in loss while off
+XMH1 RF GH1 NH1 BH1 sky130_fd_pr__nfet_g5v0d10v5 W=360 L=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+XMH2 NH1 GH2 NH2 BH2 sky130_fd_pr__nfet_g5v0d10v5 W=360 L=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+XMH3 NH2 GH3 NH3 BH3 sky130_fd_pr__nfet_g5v0d10v5 W=360 L=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+XMH4 NH3 GH4 VSS BH4 sky130_fd_pr__nfet_g5v0d10v5 W=360 L=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
+
+* shunt gate network
+* 560k with the 2.3 pF of the stack gives 1.3 us with the bypass off
+XRGCH GH GHC VSS sky130_fd_pr__res_high_po W=0.35 L=561.02
+* 20k keeps rg*cg near 12 ns
+XRGH1 GHC GH1 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
+XRGH2 GHC GH2 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
+XRGH3 GHC GH3 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
+XRGH4 GHC GH4 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
+
+* shunt drain-source bias
+XRDSH1 RF NH1 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSH2 NH1 NH2 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSH3 NH2 NH3 VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+XRDSH4 NH3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=49.21
+
+* shunt swing sharing
+XCCH1 RF NH1 sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
+XCCH2 NH1 NH2 sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
+XCCH3 NH2 NH3 sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85
+
+* shunt p-wells
+XRBH1 BH1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBH2 BH2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBH3 BH3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+XRBH4 BH4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+* p-well 42.6 x 13 um per device
+DPWH1 BH1 DNWH pwell_dnwell area=554
+DPWH1E BH1 DNWH pwell_dnwell_edge area=111
+DPWH2 BH2 DNWH pwell_dnwell area=554
+DPWH2E BH2 DNWH pwell_dnwell_edge area=111
+DPWH3 BH3 DNWH pwell_dnwell area=554
+DPWH3E BH3 DNWH pwell_dnwell_edge area=111
+DPWH4 BH4 DNWH pwell_dnwell area=554
+DPWH4E BH4 DNWH pwell_dnwell_edge area=111
+
+* shunt deep n-well
+XRDNWH VDDH DNWH VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
+* 48.6 x 67 um around the four p-wells
+DSUBH VSS DNWH dnwell_psub area=3256
+DSUBHE VSS DNWH dnwell_psub_edge area=231
+
+* estimated wire loads
+* port straps run the length of a stack
+CWANT ANT VSS 20f
+CWRF RF VSS 20f
+* straps between stacked devices
+CWNS1 NS1 VSS 15f
+CWNS2 NS2 VSS 15f
+CWNS3 NS3 VSS 15f
+CWNH1 NH1 VSS 8f
+CWNH2 NH2 VSS 8f
+CWNH3 NH3 VSS 8f
+* gate trunks beside each stack
+CWGSC GSC VSS 10f
+CWGHC GHC VSS 6f
+.ends
