@@ -10,9 +10,9 @@ VPULSE pulse_src 0 0
 RPULSE pulse_src pulse 1k
 XCORE ant tx rx ctrl pulse vdd18 vddh 0 trsw_core
 
-* open-circuit peak of the 50 ohm source, 20 ns a level: 0 dBm, then 10 to 32 dBm in 2 dB steps
+* open-circuit peak of the 50 ohm source, 20 ns a level: 0, 10, 12 and 15 dBm, then 16 to 32 dBm in 2 dB steps
 VAMP amp 0 PWL(0 0.6325
-+ 20n 0.6325 21n 2.0000 40n 2.0000 41n 2.5179 60n 2.5179 61n 3.1698 80n 3.1698
++ 20n 0.6325 21n 2.0000 40n 2.0000 41n 2.5179 60n 2.5179 61n 3.5566 80n 3.5566
 + 81n 3.9905 100n 3.9905 101n 5.0238 120n 5.0238 121n 6.3246 140n 6.3246
 + 141n 7.9621 160n 7.9621 161n 10.024 180n 10.024 181n 12.619 200n 12.619
 + 201n 15.887 220n 15.887 221n 20.000 240n 20.000 241n 25.179 260n 25.179)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from trsw_measures import MeasureError, input_p1db, read_table, tone_amplitude, worst
+from trsw_measures import MeasureError, harmonic_dbc, input_p1db, read_table, tone_amplitude, worst
 
 F0 = 2e9
 LOAD_OHM = 50.0
@@ -89,6 +89,12 @@ def main():
     ip1db = input_p1db(pin, pout)
     gain = [out - into for into, out in zip(pin, pout)]
 
+    # second harmonic at the antenna, 15 dBm level
+    level_15 = int(np.argmin(np.abs(np.array(pin) - 15.0)))
+    if abs(pin[level_15] - 15.0) > 0.1:
+        raise MeasureError(f"no 15 dBm level in the sweep (nearest {pin[level_15]:.2f} dBm)")
+    hd2 = harmonic_dbc(time, table["ant"], F0, 2, level_15 * STEP + SETTLE, (level_15 + 1) * STEP)
+
     # bypass stacks over the 20 dBm level, on and off throw
     level_20 = int(np.argmin(np.abs(np.array(pin) - 20.0)))
     if abs(pin[level_20] - 20.0) > 0.1:
@@ -106,6 +112,7 @@ def main():
     print(f"bypass_well_fwd_v = {well_forward:.4f}")
     print(f"bypass_vds_max_v = {worst([pair[0] for pair in stress], 'max'):.3f}")
     print(f"bypass_vg_max_v = {worst([pair[1] for pair in stress], 'max'):.3f}")
+    print(f"hd2_15dbm_dbc = {hd2:.2f}")
     print(f"ip1db_dbm = {ip1db:.3f}")
 
 

@@ -22,11 +22,16 @@
 
 * series stack, ANT side first
 * 1.25 mm sits near the loss minimum at ss_1v62_85. wider devices add more junction capacitance
-* than they take off in on-resistance
-XMS1 ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
-XMS2 NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
-XMS3 NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
-XMS4 NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=1250 L=0.5 nf=100 ad=181.25 as=184.875 pd=1279 ps=1304.58
+* than they take off in on-resistance. each device is two halves in parallel, because the kit's
+* nfet_g5v0d10v5 bins stop at 1.01 mm
+XMS1A ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS1B ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS2A NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS2B NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS3A NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS3B NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS4A NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+XMS4B NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
 
 * series gate network
 * 160k with the 9 pF of the stack gives 1.3 us with the bypass off
