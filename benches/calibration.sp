@@ -1,6 +1,8 @@
 start-up calibration of the one-shot against the replica
 .model trsw_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trsw_cal.vvp"]
-.model trsw_sense adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=100p fall_delay=100p
+* one threshold, because a sample between two would pass through unknown, and Icarus counts 0 to x
+* and x to 1 as two clock edges
+.model trsw_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model trsw_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 VDD18 vdd18 0 {vdd}

@@ -15,7 +15,8 @@ def code_at(table, time, vdd):
 
 
 def trials(table, vdd, vddh, after, before):
-    """Width, code and replica settling time of every pulse between after and before."""
+    """Width and code of every pulse between after and before, with the replica's settling time
+    where the replica crossed 90% before the strobe froze it."""
     time = table["time"]
     found = []
     start = after
@@ -30,7 +31,14 @@ def trials(table, vdd, vddh, after, before):
         launch = crossing(time, table["start"], vddh / 2, "rise", rise - 5e-9)
         # the final value is START's high level, never the waveform's peak
         level = 0.9 * float(np.interp(launch + 20e-9, time, table["start"]))
-        settled = crossing(time, table["xrep.rep"], level, "rise", launch) - launch
+        settled = None
+        try:
+            reached = crossing(time, table["xrep.rep"], level, "rise", launch)
+            # a crossing after the freeze belongs to a later trial
+            if reached < fall + 5e-9:
+                settled = reached - launch
+        except MeasureError:
+            pass
         found.append({"code": code_at(table, rise + 10e-9, vdd), "width": fall - rise, "settle": settled})
         start = fall
     return found
@@ -61,15 +69,21 @@ def main():
     error = int(np.interp(done + 50e-9, time, table["cal_err"]) > vdd / 2)
 
     by_code = {}
+    settles = []
     for trial in trials(table, vdd, vddh, released, done):
         by_code[trial["code"]] = trial
+        if trial["settle"] is not None:
+            settles.append(trial["settle"])
+    if not settles:
+        raise MeasureError("the replica never reached 90% within a pulse")
     if code not in by_code:
         raise MeasureError(f"the settled code {code} was never tried")
     if code - 1 not in by_code:
         raise MeasureError(f"the code below the settled one, {code - 1}, was never tried")
     above = by_code[code]
     below = by_code[code - 1]
-    settle = above["settle"]
+    # every trial starts the replica from the same reset state, so one settling time serves all
+    settle = float(np.median(settles))
     excess = above["width"] - settle
     shortfall = settle - below["width"]
     step = above["width"] - below["width"]

@@ -1,12 +1,60 @@
 * trsw_replica
 .subckt trsw_replica START STROBE HOLD_N REF_EN DECIDE VALID VDDH VDD18 VSS
 
-* hold input, 1.8 V
+* hold and enable inputs, 1.8 V
 XMHIP hold HOLD_N VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMHIN hold HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIP ref_en_b REF_EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRIN ref_en_b REF_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* auto-zero window, up to 3.3 V
+* it opens when hold and REF_EN are both high, so the first trial after reset is zeroed too
+XMZGN1 zero_x_b hold zero_x_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMZGN2 zero_x_mid REF_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMZGN3 zero_x HOLD_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMZGN4 zero_x ref_en_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMZGP1 zero_x_b zero_x VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZGP2 zero_x zero_x_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAGIP zero_go zero_x_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAGIN zero_go zero_x_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long channels put about 1 ns between opening the replica switch and closing the reference switch
+XMHD1P zero_d1_b zero_go VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHD1N zero_d1_b zero_go VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHD2P zero_d zero_d1_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHD2N zero_d zero_d1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 40 ns, which ends the auto-zero well inside the one-cycle hold
+XRHL zero_go zero_rc VSS sky130_fd_pr__res_high_po W=0.69 L=244
+XCHL zero_rc VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XMHL1P late1 zero_rc VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL1N late1 zero_rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHL2P late2 late1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL2N late2 late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHL3P late3 late2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL3N late3 late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHL4P late4 late3 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL4N late4 late3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHL5P late5 late4 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL5N late5 late4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* storage switches open first, then the reference switch, then the replica switch closes
+XMZLPA zero_b zero_d VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZLPB zero_b late1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZLNA zero_b zero_d zero_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZLNB zero_mid late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZIP zero zero_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZIN zero zero_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZRPA tie_b zero_d VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZRPB tie_b late3 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZRNA tie_b zero_d tie_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZRNB tie_mid late3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSPA track zero_go VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSPB track late5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSNA track zero_go track_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSNB track_mid late5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZTP track_b track VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZTN track_b track VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start latch
-* set by START and cleared by hold, so the replica keeps charging after the strobe
+* set by START and cleared by hold, so the replica charges from START until the strobe freezes it
 XMSLP1 charge_b charge VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSLN1 charge_b charge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSLP2 charge charge_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -16,93 +64,135 @@ XMSLS charge_b START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1
 XMSLR charge hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica of the bypassed series network, scaled by 8
-* driver, the control level shifter's output pfet over 8
-XMRD rep_a charge_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* the strobe freezes the replica node, so the comparator judges a held value and its own delay
+* costs no accuracy; the half-size dummy, switched the other way, takes back the charge the
+* freeze device releases
+XMRF drive STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRFD drive strobe_b drive VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* driver, the control level shifter's output pfet over 8, split with the freeze device
+XMRD rep_a charge_b drive VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * series resistor and bypass stack, 8 x (1k + 0.3k)
 XRRS rep_a rep_b VSS sky130_fd_pr__res_high_po W=1.41 L=43.4
 * four gate resistors in parallel, 8 x 5k / 4
 XRRG rep_b rep VSS sky130_fd_pr__res_high_po W=0.69 L=19.2
-* the four 1250 um series gates over 8, less the comparator's input gate
-XMRC VSS rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=600 L=0.5 nf=48 ad=87 as=87 pd=624 ps=624
+* the four 1250 um series gates over 8, less the preamplifier's input and its switches
+XMRC VSS rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=616 L=0.5 nf=56 ad=89.3 as=89.3 pd=640 ps=640
 
 * replica reset
 XMRR1 rep hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRR2 rep_b hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference, 0.9 x VDDH
-* ten equal units, one above the tap and nine below, placed in common centroid
-XRREF0 VDDH vref VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF1 vref ref1 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF2 ref1 ref2 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF3 ref2 ref3 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF4 ref3 ref4 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF5 ref4 ref5 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF6 ref5 ref6 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF7 ref6 ref7 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF8 ref7 ref8 VSS sky130_fd_pr__res_high_po W=5.73 L=200
-XRREF9 ref8 ref_sw VSS sky130_fd_pr__res_high_po W=5.73 L=200
-* wide, so that its resistance moves the tap by under 0.1 mV
-XMREF ref_sw REF_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=45.16 ps=45.16
-* the comparator's reference input sees the same resistor and gate capacitance as the replica node,
-* so that the strobe's kickback moves both inputs alike
-XRREFC vref vref_c VSS sky130_fd_pr__res_high_po W=0.69 L=19.2
-XMREFC VSS vref_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=600 L=0.5 nf=48 ad=87 as=87 pd=624 ps=624
-* dummy of the replica's reset device
-XMREFD VSS VSS vref_c VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference, 0.9 x VDDH, with the auto-zero levels below it
+* ten equal units placed in common centroid; their area holds the tap to about 0.14 mV at 1 sigma
+XRREF0 VDDH vref VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF1 vref ref1 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF2 ref1 bias_mid VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF3 bias_mid ref3 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF4 ref3 bias_low VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF5 bias_low ref5 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF6 ref5 ref6 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF7 ref6 ref7 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF8 ref7 ref8 VSS sky130_fd_pr__res_high_po W=8 L=280
+XRREF9 ref8 ref_sw VSS sky130_fd_pr__res_high_po W=8 L=280
+* wide, so that its resistance moves the tap by about 0.2 mV
+XMREF ref_sw REF_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* kT/C of the reference about equal to the replica node's
+XCREF vref VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
-* strobe arming
-* the comparator stays in precharge from hold until the strobe has been low once,
-* so a decision can only follow the strobe edge of the current trial
+* preamplifier input switches
+* during the auto-zero both inputs sit on vref; afterwards the replica input follows the replica
+XMSAP sense tie_b vref VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRN sense track rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRP sense track_b rep VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preamplifier, first stage
+XMP1A pre1_a sense pre1_tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMP1B pre1_b vref pre1_tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XRP1A VDDH pre1_a VSS sky130_fd_pr__res_high_po W=0.69 L=64
+XRP1B VDDH pre1_b VSS sky130_fd_pr__res_high_po W=0.69 L=64
+XRP1T pre1_tail pre1_src VSS sky130_fd_pr__res_high_po W=0.69 L=148
+XMP1T pre1_src REF_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* first offset store
+XCO1A pre1_a in2_a sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1
+XCO1B pre1_b in2_b sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1
+XMZ1A in2_a zero bias_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZ1B in2_b zero bias_mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZ1S in2_a zero in2_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preamplifier, second stage
+XMP2A pre2_a in2_a pre2_tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMP2B pre2_b in2_b pre2_tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XRP2A VDDH pre2_a VSS sky130_fd_pr__res_high_po W=0.69 L=64
+XRP2B VDDH pre2_b VSS sky130_fd_pr__res_high_po W=0.69 L=64
+XRP2T pre2_tail pre2_src VSS sky130_fd_pr__res_high_po W=0.69 L=104
+XMP2T pre2_src REF_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second offset store
+XCO2A pre2_a cmp_a sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1
+XCO2B pre2_b cmp_b sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1
+XMZ2A cmp_a zero bias_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZ2B cmp_b zero bias_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZ2S cmp_a zero cmp_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* strobe delay
+* the latch fires about 60 ns after the freeze, once both stages have settled on the held value;
+* the delay line empties at once when the strobe falls
 XMSIP strobe_b STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSIN strobe_b STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSDP delay_top strobe_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSD delay_top delay_rc VSS sky130_fd_pr__res_high_po W=0.69 L=244
+XMSDN delay_rc strobe_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCSD delay_rc VSS sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4
+XMSF1P fire_b delay_rc VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSF1N fire_b delay_rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSF2P fire fire_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSF2N fire fire_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* latch arming
+* the comparator stays in precharge from hold until fire has been low once,
+* so a decision can only follow the strobe of the current trial
 XMALP1 armed_b armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMALN1 armed_b armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMALP2 armed armed_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMALN2 armed armed_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMALS armed_b strobe_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMALS armed_b fire_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMALR armed hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * matched loads on START and STROBE
 * each edge sees the gates that the other one drives, so that the two level shifters run alike
-XMLST0 VSS START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMLST1 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLST2 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLST3 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLST4 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLST5 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLST6 VSS START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLSB0 VSS STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* STROBE comes from OUTB of its level shifter, whose rising edge passes one more inverter and the
-* shifter's power-up capacitor; this slows START by the same 0.24 ns to cancel the skew
-XCST START VSS sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8
+XMLST1 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLST2 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLST3 VSS START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLSB1 VSS STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* STROBE comes from OUTB of its level shifter, whose rising edge passes one more inverter, and
+* the freeze device turns off only near the top of that edge; this pad slows START to match
+XCST START VSS sky130_fd_pr__cap_mim_m3_1 W=10.7 L=10.7
 
-* strongarm comparator
-* STROBE reaches the tail directly, with no gate in the strobe path to add skew against START
-XMCT0 tail STROBE tail_arm VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMCT1 tail_arm armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* large-area input pair for a sub-millivolt offset
-XMCIA mid_a rep tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
-XMCIB mid_b vref_c tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
-XMCNA out_a out_b mid_a VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCNB out_b out_a mid_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCPA out_a out_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCPB out_b out_a VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* strongarm latch
+XMCT0 tail fire tail_arm VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCT1 tail_arm armed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCIA mid_a cmp_a tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCIB mid_b cmp_b tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCNA out_a out_b mid_a VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCNB out_b out_a mid_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPA out_a out_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPB out_b out_a VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* precharge, on the strobe and while disarmed
-XMPSA out_a STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSB out_b STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSC mid_a STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSD mid_b STROBE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAA out_a armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAB out_b armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAC mid_a armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAD mid_b armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge, before fire and while disarmed
+XMPSA out_a fire VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSB out_b fire VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSC mid_a fire VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSD mid_b fire VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPAA out_a armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPAB out_b armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPAC mid_a armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPAD mid_b armed VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decision detect
 XMDIP settled out_a VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDIN settled out_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dummy on out_b, because any load difference between the outputs turns into tens of millivolts
-* of offset at an input common mode this close to VDDH
+* dummy on out_b to keep the two outputs loaded alike
 XMDBP unsettled out_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDBN unsettled out_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDAP1 decided out_a VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -137,7 +227,12 @@ XMVON VALID valid_l VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 
 * estimated wire loads
 CWREP rep VSS 10f
-CWVREF vref_c VSS 10f
+CWSENSE sense VSS 5f
+CWVREF vref VSS 10f
+CWPRE1A pre1_a VSS 3f
+CWPRE1B pre1_b VSS 3f
+CWPRE2A pre2_a VSS 3f
+CWPRE2B pre2_b VSS 3f
 CWOUTA out_a VSS 3f
 CWOUTB out_b VSS 3f
 .ends

@@ -36,7 +36,7 @@ ACAL [CLK_D RST_N_D CTRL_D DECIDE_D VALID_D PULSE_D]
 + [FIRE_D HOLD_N_D REF_EN_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D DONE_D ERR_D] trsw_cal_logic
 AOUT [FIRE_D HOLD_N_D REF_EN_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D DONE_D ERR_D]
 + [FIRE HOLD_N REF_EN CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 CAL_DONE CAL_ERR] trsw_drive
-.model trsw_sense adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=100p fall_delay=100p
+.model trsw_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model trsw_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * estimated wire loads of the logic outputs
