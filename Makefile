@@ -42,7 +42,7 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 test: measures-test signoff pending
-	@$(VENV)/bin/python tools/bench_times.py build/signoff
+	@$(VENV)/bin/python tools/bench_times.py build/signoff/trswitch/spec
 
 layout extract model datasheet sweeps:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2

@@ -19,7 +19,7 @@ meas tran vh find v(vddh) at=3u
 meas tran tx_gate find v(xcore.ctrl_h) at=3u
 meas tran rx_gate find v(xcore.ctrl_hb) at=3u
 meas tran bypass_en find v(xcore.en) at=3u
-let rx_selected = (rx_gate > 0.9 * vh) * (tx_gate < 0.1 * vh) * (bypass_en < 0.1 * vh)
+let rx_selected = (rx_gate gt 0.9 * vh) * (tx_gate lt 0.1 * vh) * (bypass_en lt 0.1 * vh)
 print rx_selected
 .endc
 .end

@@ -1,0 +1,149 @@
+Design notes
+============
+
+Each entry is a design failure met while building the macro, with its cause and the fix. Figures
+are from the schematic unless an entry says otherwise, and each names the bench that gave it.
+
+Level shifter state without VDD18
+---------------------------------
+
+With VDD18 absent both pull-downs of a cross-coupled shifter are off and the latch powers up in
+either state, which would turn on both throws and every bypass. The X node is made the slower node
+at power-up (a small MIM capacitor) and carries a wide, always-off NMOS whose leakage pulls it down.
+OUT then rests low with no static current. The ls bench shows OUT at 2 nV and OUTB at VDDH with
+VDD18 at 0 V while VDDH ramps, at tt_1v80_27 and ss_1v62_m40.
+
+Level shifter OUTB lags OUT
+---------------------------
+
+The power-up capacitor and the leakage device sit on the X side only, so OUTB rises about 240 ps
+after OUT for the same input edge (tt_1v80_27). START is OUT of one shifter and STROBE is OUTB of
+an identical one, so this skew lands directly in the calibration's decision. A MIM pad and matched
+gate loads on START in the replica cancel it, and the top level must keep STROBE on OUTB.
+
+One-shot width law
+------------------
+
+Charging the timing capacitor from the binary current DAC gives a width proportional to the
+inverse of the code current, whose step near the settling time cannot stay under 8% over the
+corner spread. The DAC current now sets the threshold across a res_high_po resistor while a fixed
+current from the same mirror charges the capacitor. The width is then linear in the code (about
+4.2 ns a code at tt_1v80_27, oneshot bench) and follows the poly resistors as the replica does.
+
+One-shot comparator, threshold and bias disturbances
+----------------------------------------------------
+
+The first one-shot comparator ended the pulse about 50 ns late because its output swung a heavy
+gate. Smaller gates and a 4 uA tail fixed it. Charged DAC drains then dumped onto the threshold
+node at each trigger and switching the mirror sources pulled the bias line down. The drains are now
+emptied during the trigger, the DAC is switched at the drain side and the bias line is decoupled
+by a MIM capacitor. A glitch of the comparator output at the start of the pulse was removed by
+holding its internal node high until the trigger ends.
+
+Replica comparator load imbalance
+---------------------------------
+
+The replica's first decision error was +3.6 ns and then +5.3 ns (replica bench, tt_1v80_27). A load
+difference between the StrongARM outputs, magnified by an input common mode near VDDH, caused it.
+A dummy inverter on the other output balances the loads.
+
+Reset of the calibration logic in co-simulation
+-----------------------------------------------
+
+An RST_N that is already low at time zero gives the logic simulator no falling edge, so the
+outputs stay unknown until the first rising clock edge. Benches hold RST_N low from the start and
+release it after the supplies are up. The unknown window lies inside the reset, while the logic
+waits for PULSE low before its first FIRE.
+
+Bench time step
+---------------
+
+The one-shot widths were quantised to 1 ns because the bench's time step was too coarse. The
+oneshot bench uses a 0.2 ns maximum step and the calibration bench 0.5 ns, which resolves a width
+to about 0.1 ns.
+
+Switching bench run time
+------------------------
+
+The first switching bench took 15 minutes to reach 4 us and then stopped on a time step that was
+too small. Two causes were found. A transient step of 20 ps also sets the largest step, so the
+whole calibration ran at 20 ps (25,000 points in 0.5 us). The step is now 1 ns, and the RF
+windows get their short steps from the truncation error alone. Two reference copies of the switch
+core, which gave the settled amplitude, tripled the device count. The settled transfer now comes
+from two AC runs of the same circuit at the end of the deck, with CTRL held high and then low.
+
+Well diodes of the kit
+----------------------
+
+The kit's pw2dn and ps2dn subcircuits give their series resistance as 9e-10 ohm um2, about 1e12
+too low. A well fed through a resistor then has no operating point, and the supply-loss transient
+stopped at about 60 ns on a time step that was too small. ngspice-45 also stalls on the diodes'
+sidewall charge once a well junction nears forward bias at high power. Each junction is now two
+plain diodes on the kit's corner parameters, one for the area and one for the edge, with the
+900 ohm um2 of the kit's standalone diode files. Their capacitance equals the kit subcircuit's
+(0.578 pF on one throw's series well).
+
+Series device width against the model bins
+------------------------------------------
+
+The kit's nfet_g5v0d10v5 bins end at a total width of 1.01 mm. A 1.25 mm device runs under the
+simulator's compatibility mode but lies outside every bin, and a plain ngspice run refuses it.
+Each series device is now two 625 um halves in parallel. The loss at ss_1v62_85 moved from
+1.433 dB to 1.408 dB (sparam bench, schematic).
+
+Bypassed time constant and the bypass series resistor
+-----------------------------------------------------
+
+With 5k per-gate resistors the bypassed time constant was 36.7 to 39.3 ns over the corners,
+too close to the 40 ns budget. The per-gate resistors are now 2.5k, which gives 29.6 to 35.6 ns
+(bypass bench) and moves the loss by 0.008 dB. With the bypass series resistor on the gate-node
+side the follower margin at ss_1v62_m40 fell to 0.45, so the resistor sits on the drive side.
+
+Off-stack gates drift at high power
+-----------------------------------
+
+A 25 ns window understated the stress on an off stack. Under a steady 20 dBm the common gate nodes
+of the off stacks drift up by 0.1 to 0.25 V over about 1.5 us, with about 1.5 uA in the common gate
+resistor. The stack bench now runs for 2 us and takes the threshold at the settled p-well voltage.
+The mechanism was not isolated, and the margin did not move monotonically between partial and
+full compensation, so this row is treated as sensitive.
+
+Bypass junctions at 20 dBm
+--------------------------
+
+In the transmit throw's series bypass, the device next to the gate node takes about 70% of the
+swing, so its body-source junction reaches 0.54 V forward at ff_1v98_85 (about 90 uA) and its
+gate-to-terminal voltage peaks at 5.1 V, against the 5.0 V rating (compression bench). Capacitors
+across the bypass devices and the series resistor on the gate-node side did not help. This is
+open and listed in the pending list.
+
+Double clock edges through the logic's input bridge
+---------------------------------------------------
+
+The bridges into the co-simulated logic first had two thresholds (0.45 and 0.55 of VDD18). A
+sample between them passes the clock through an unknown state, which the logic simulator counts
+as two rising edges. The logic then skipped a state, and FIRE came out as a runt that shortened the
+pulses at two codes by about 10 ns at ss_1v62_85. Both the top level and the calibration bench now
+sense at one threshold, half of VDD18.
+
+Comparing a moving replica
+--------------------------
+
+A preamplifier ahead of the StrongARM on the still-charging replica node adds a lag of 2 to 4 ns on
+a 10 mV/ns ramp, which changes with the corner and is far above the 0.08 ns budget. The replica is
+now frozen at STROBE by a PMOS in series with its driver (with a half-size dummy to take back the
+channel charge), and the held value is compared. This replaces the plan's latch that kept the
+replica charging until HOLD_N fell; the discharge that finding R11 was about cannot happen, and
+HOLD_N still resets the node. A two-stage preamplifier with output offset storage, powered only
+while REF_EN is high, divides the latch offset by about 100, and the StrongARM fires about 60 ns
+after the strobe.
+
+Swapped DAC bits and the calibration rows
+-----------------------------------------
+
+A swap of the 8-unit and 16-unit DAC groups does not fail the calibration rows. The search always
+ends on two adjacent codes that it tried itself, so with correct decisions the width at the
+settled code exceeds the settling time and the width one code below falls short, whatever the
+weights. With the swap the search settled at code 22 with excess 0.50 ns and shortfall 3.54 ns
+(calibration bench, tt_1v80_27). The fault shows as a non-monotonic width (width(15) 116.8 ns and
+width(16) 56.1 ns, oneshot bench), so its fault entry names the one-shot's monotonic row.
