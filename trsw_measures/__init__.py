@@ -2,6 +2,8 @@ from .errors import MeasureError
 from .files import read_table, read_touchstone
 from .rf import input_p1db, loss_db
 from .spectra import envelope, harmonic_dbc, tone_amplitude
+from .switching import (CODE_BITS, SWITCHING_COLUMNS, calibration_cycles, edge_turn_on, read_switching,
+                        settled_bit, settled_code, switching_figures, value_at)
 from .waveforms import crossing, high_time, settling_time, turn_on_time, worst
 
 __all__ = [
@@ -18,4 +20,13 @@ __all__ = [
     "settling_time",
     "turn_on_time",
     "worst",
+    "value_at",
+    "settled_bit",
+    "settled_code",
+    "calibration_cycles",
+    "edge_turn_on",
+    "read_switching",
+    "switching_figures",
+    "CODE_BITS",
+    "SWITCHING_COLUMNS",
 ]
