@@ -17,10 +17,10 @@ RRST rst_src rst_n 1k
 RCTRL ctrl 0 1k
 
 * one-shot, its three level shifters and the replica, wired as in the top level
-XOS ctrl fire code4 code3 code2 code1 code0 ibias pulse vdd18 0 trsw_oneshot
+XOS ctrl fire code4 code3 code2 code1 code0 ibias pulse pulse_b vdd18 0 trsw_oneshot
 XLSBYP pulse en enb vdd18 vddh 0 trsw_ls
 XLSSTART pulse start startb vdd18 vddh 0 trsw_ls
-XLSSTROBE pulse strobeb strobe vdd18 vddh 0 trsw_ls
+XLSSTROBE pulse_b strobe strobeb vdd18 vddh 0 trsw_ls
 XREP start strobe hold_n ref_en decide valid vddh vdd18 0 trsw_replica
 
 * the bypass level shifter drives four bypass gate networks

@@ -21,18 +21,18 @@ RCODE4 code4_src code4 1k
 VCTRL ctrl_src 0 PWL(0 0 13300n 0 13300.2n {vdd} 13500n {vdd} 13500.2n 0 13700n 0 13700.2n {vdd} 13760n {vdd} 13760.2n 0)
 RCTRL ctrl_src ctrl 1k
 
-XOS ctrl fire code4 code3 code2 code1 code0 ibias pulse vdd18 0 trsw_oneshot
+XOS ctrl fire code4 code3 code2 code1 code0 ibias pulse pulse_b vdd18 0 trsw_oneshot
 
 * next stage: bypass, start and strobe level shifters
 XLSBYP pulse en enb vdd18 vddh 0 trsw_ls
 XLSSTART pulse start startb vdd18 vddh 0 trsw_ls
-XLSSTROBE pulse strobeb strobe vdd18 vddh 0 trsw_ls
+XLSSTROBE pulse_b strobe strobeb vdd18 vddh 0 trsw_ls
 CWPULSE pulse 0 20f
 
 VHALF half 0 {vdd/2}
 .control
 set num_threads=1
-save pulse half ctrl
+save pulse pulse_b half ctrl
 tran 0.1n 13950n 0 0.2n
 let level = v(half)[0]
 let width = vector(32)
@@ -64,6 +64,14 @@ meas tran w trig v(ctrl) val=$&level fall=2 targ v(pulse) val=$&level fall=1 td=
 let retrig = -1
 if w > 0
   let retrig = w
+end
+
+* PULSE_B must rise where PULSE falls, because the strobe is timed from it
+let w = -1
+meas tran w trig v(pulse) val=$&level fall=1 td=6850e-9 targ v(pulse_b) val=$&level rise=1 td=6850e-9
+let skew = 1
+if abs(w) < 1e-9
+  let skew = w
 end
 if good > 0
   let k = 0
@@ -97,6 +105,10 @@ if good > 0
       let retrigger_error_ns = (retrig - lone) * 1e9
       print retrigger_error_ns
     end
+  end
+  if skew < 1
+    let pulse_b_skew_ns = skew * 1e9
+    print pulse_b_skew_ns
   end
 end
 .endc

@@ -6,14 +6,16 @@ VDDH vddh 0 {vddh}
 * reference on at 10 ns, then one hold cycle after it has settled, as in the later trials
 VPULSE pulse_src 0 PULSE(0 {vdd} 650n 0.2n 0.2n {pw} 2u)
 RPULSE pulse_src pulse 1k
+VPULSEB pulse_b_src 0 PULSE({vdd} 0 650n 0.2n 0.2n {pw} 2u)
+RPULSEB pulse_b_src pulse_b 1k
 VHOLD hold_src 0 PWL(0 0 5n 0 5.2n {vdd} 500n {vdd} 500.2n 0 600n 0 600.2n {vdd})
 RHOLD hold_src hold_n 1k
 VREF ref_src 0 PWL(0 0 10n 0 10.2n {vdd})
 RREF ref_src ref_en 1k
 
-* start and strobe through identical level shifters, as in the top level
+* start and strobe from complementary pulses through identical level shifters, as in the top level
 XLSSTART pulse start startb vdd18 vddh 0 trsw_ls
-XLSSTROBE pulse strobeb strobe vdd18 vddh 0 trsw_ls
+XLSSTROBE pulse_b strobe strobeb vdd18 vddh 0 trsw_ls
 XREP start strobe hold_n ref_en decide valid vddh vdd18 0 trsw_replica
 
 * the logic's sense inputs

@@ -1,5 +1,5 @@
 * trsw_oneshot
-.subckt trsw_oneshot CTRL FIRE CODE4 CODE3 CODE2 CODE1 CODE0 IBIAS PULSE VDD18 VSS
+.subckt trsw_oneshot CTRL FIRE CODE4 CODE3 CODE2 CODE1 CODE0 IBIAS PULSE PULSE_B VDD18 VSS
 
 * input stages
 XMIC1P ctrl_b CTRL VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -80,12 +80,31 @@ XMSPB stop trig stop_mid VDD18 sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 a
 XMSNA stop done_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB stop trig VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output buffer
-XMOB1P pulse_b active VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMOB1N pulse_b active VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives three level-shifter inputs and the logic's sense input
-XMOB2P PULSE pulse_b VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOB2N PULSE pulse_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output buffers
+XMOB1P pulse_n active VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOB1N pulse_n active VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives two level-shifter inputs and the logic's sense input
+XMOB2P PULSE pulse_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOB2N PULSE pulse_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* same as the PULSE buffer, so that the strobe edge matches the start edge
+XMOC1P pulse_p active_b VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOC1N pulse_p active_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOC2P PULSE_B pulse_p VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOC2N PULSE_B pulse_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* crossing alignment
+* active_b moves one latch delay after active at the end of a pulse, and cross-coupled inverters
+* pull the two buffer nodes together so that PULSE_B rises where PULSE falls
+* minimum size, so that the first buffer stages still set the edges
+XMXNP pulse_p pulse_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXNN pulse_p pulse_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXPP pulse_n pulse_p VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXPN pulse_n pulse_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dummy level-shifter input on PULSE_B, which drives one where PULSE drives two
+XMDLP VDD18 PULSE_B VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDLN VSS PULSE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDLH VSS PULSE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * timing capacitor reset, during a trigger and while idle
 XMRPA reset_t active VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -211,8 +230,9 @@ XMCPA cmp_d thresh tail_src VDD18 sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1
 XMCPB cmp_x timing tail_src VDD18 sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCNA cmp_d cmp_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCNB cmp_x cmp_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cmp_x is held high until the trigger ends, so that stop cannot glitch
-XMCXP cmp_x run VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cmp_x is preset high only during the trigger, so that stop cannot glitch
+* a preset held while idle feeds the unpowered input pair backwards into the mirror diode (36 uA)
+XMCXP cmp_x trig_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the mirror's density, so cmp_y stays low at balance
 XMCSN cmp_y cmp_x VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCSP load_dr pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -227,4 +247,5 @@ CWTHRESH thresh VSS 10f
 CWTIMING timing VSS 5f
 CWPBIAS pbias VSS 20f
 CWPULSE PULSE VSS 5f
+CWPULSEB PULSE_B VSS 5f
 .ends

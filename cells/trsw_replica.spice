@@ -165,9 +165,9 @@ XMLST1 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as
 XMLST2 VDDH START VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLST3 VSS START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLSB1 VSS STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* STROBE comes from OUTB of its level shifter, whose rising edge passes one more inverter, and
-* the freeze device turns off only near the top of that edge; this pad slows START to match
-XCST START VSS sky130_fd_pr__cap_mim_m3_1 W=10.7 L=10.7
+* the held node keeps charging after STROBE's midpoint, because the freeze pfet turns off near the
+* top of the edge, so START is delayed by a pad of about 100 fF on the same kind of edge
+XCST START VSS sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1
 
 * strongarm latch
 XMCT0 tail fire tail_arm VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

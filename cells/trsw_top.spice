@@ -23,9 +23,9 @@ XBYHRX CTRL_H GHC_RX EN VDDH VSS trsw_bypass
 XCORE ANT TX RX CTRL PULSE VDD18 VDDH VSS trsw_core
 
 * one-shot and replica
-XOS CTRL FIRE CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 IBIAS PULSE VDD18 VSS trsw_oneshot
+XOS CTRL FIRE CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 IBIAS PULSE PULSE_B VDD18 VSS trsw_oneshot
 XLSSTART PULSE START STARTB VDD18 VDDH VSS trsw_ls
-XLSSTROBE PULSE STROBEB STROBE VDD18 VDDH VSS trsw_ls
+XLSSTROBE PULSE_B STROBE STROBEB VDD18 VDDH VSS trsw_ls
 XREP START STROBE HOLD_N REF_EN DECIDE VALID VDDH VDD18 VSS trsw_replica
 
 * calibration logic
