@@ -10,7 +10,13 @@ RGS gs_src gs 1k
 RGH gh_src gh 1k
 REN en_src en 1k
 
-XTH ant rf gs gsc gh ghc vddh 0 trsw_throw
+XTH ant rf gs_th gsc_th gh ghc vddh 0 trsw_throw
+
+* ammeters at both series gate pins, so that the gate charge leaves out the bypass body current,
+* which enters GSC and leaves again through GS while the enable is high
+VQGS gs gs_th 0
+VQGSC gsc gsc_th 0
+
 XBS gs gsc en vddh 0 trsw_bypass
 XBH gh ghc en vddh 0 trsw_bypass
 RANT ant 0 50
@@ -31,7 +37,7 @@ if follower_ua > 0
   print follower_ua
 end
 
-save vddh gs_src gs xth.gs1 xth.gs4 VGS#branch
+save vddh gs_src gs xth.gs1 xth.gs4 VQGS#branch VQGSC#branch
 tran 0.5n 1.7u 0 0.5n
 let vh = v(vddh)[0]
 let half = 0.5 * vh
@@ -43,9 +49,10 @@ let t_fall4 = -1
 meas tran t_fall1 trig v(gs_src) val=$&half fall=1 targ v(xth.gs1) val=$&fall_level fall=1
 meas tran t_fall4 trig v(gs_src) val=$&half fall=1 targ v(xth.gs4) val=$&fall_level fall=1
 
-* gate charge of the series stack, from the drive current over the falling edge
+* gate charge of the series stack over the falling edge
+let gate_current = -(VQGS#branch + VQGSC#branch)
 let charge = -1
-meas tran charge integ VGS#branch from=22n to=480n
+meas tran charge integ gate_current from=22n to=480n
 
 if t_fall1 > 0 & t_fall4 > 0 & charge > 0 & op1.follower_ua > 0
   let tau_ns = 1e9 * (t_fall1 + t_fall4 + abs(t_fall1 - t_fall4)) / 2

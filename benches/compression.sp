@@ -26,7 +26,7 @@ RRX rx 0 50
 VREFB refb 0 PWL(0 0 260n 0.9)
 VREFS refs 0 0
 VREFD refd 0 0
-XREF refd 0 refs refb sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XREF refd 0 refs refb sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
 
 
 .control
@@ -34,21 +34,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save amp ant refb VREFS#branch
-+ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3
-+ xcore.xbystx.x0 xcore.xbystx.x1 xcore.xbystx.x2 xcore.gsc_tx xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.dnwb
-+ xcore.xbyhtx.x0 xcore.xbyhtx.x1 xcore.xbyhtx.x2 xcore.ghc_tx xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.dnwb
-+ xcore.xbysrx.x0 xcore.xbysrx.x1 xcore.xbysrx.x2 xcore.gsc_rx xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.dnwb
-+ xcore.xbyhrx.x0 xcore.xbyhrx.x1 xcore.xbyhrx.x2 xcore.ghc_rx xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.dnwb
++ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbyhtx.gb1 xcore.xbyhtx.gb2 xcore.xbyhtx.gb3
++ xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3 xcore.xbyhrx.gb1 xcore.xbyhrx.gb2 xcore.xbyhrx.gb3
++ xcore.xbystx.x0 xcore.xbystx.x1 xcore.xbystx.x2 xcore.gsc_tx
++ xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.bbv xcore.xbystx.dnwb
++ xcore.xbyhtx.x0 xcore.xbyhtx.x1 xcore.xbyhtx.x2 xcore.ghc_tx
++ xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.bbv xcore.xbyhtx.dnwb
++ xcore.xbysrx.x0 xcore.xbysrx.x1 xcore.xbysrx.x2 xcore.gsc_rx
++ xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.bbv xcore.xbysrx.dnwb
++ xcore.xbyhrx.x0 xcore.xbyhrx.x1 xcore.xbyhrx.x2 xcore.ghc_rx
++ xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.bbv xcore.xbyhrx.dnwb
 tran 15p 260n 0 15p
 wrdata compression.txt amp ant refb VREFS#branch
-+ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3
++ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbyhtx.gb1 xcore.xbyhtx.gb2 xcore.xbyhtx.gb3
++ xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3 xcore.xbyhrx.gb1 xcore.xbyhrx.gb2 xcore.xbyhrx.gb3
 + xcore.xbystx.x0 xcore.xbystx.x1 xcore.xbystx.x2 xcore.gsc_tx
-+ xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.dnwb
++ xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.bbv xcore.xbystx.dnwb
 + xcore.xbyhtx.x0 xcore.xbyhtx.x1 xcore.xbyhtx.x2 xcore.ghc_tx
-+ xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.dnwb
++ xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.bbv xcore.xbyhtx.dnwb
 + xcore.xbysrx.x0 xcore.xbysrx.x1 xcore.xbysrx.x2 xcore.gsc_rx
-+ xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.dnwb
++ xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.bbv xcore.xbysrx.dnwb
 + xcore.xbyhrx.x0 xcore.xbyhrx.x1 xcore.xbyhrx.x2 xcore.ghc_rx
-+ xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.dnwb
++ xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.bbv xcore.xbyhrx.dnwb
 .endc
 .end

@@ -12,7 +12,6 @@ STEP = 20e-9
 SETTLE = 10e-9
 LEVELS = 13
 BYPASSES = {"xbystx": "gsc_tx", "xbyhtx": "ghc_tx", "xbysrx": "gsc_rx", "xbyhrx": "ghc_rx"}
-GATED = ["xbystx", "xbysrx"]
 
 
 def dbm(watts):
@@ -20,32 +19,36 @@ def dbm(watts):
 
 
 def stack_nodes(table, bypass, keep):
-    """Drain, source and body of each device of one bypass stack, drive side first."""
+    """Drain, source, gate and body of each device of one bypass stack, drive side first, then
+    the well follower, whose drain and source are both B and whose gate is the deep n-well."""
     def node(name):
         return table[f"xcore.{bypass}.{name}"][keep]
 
-    drains = [node("x0"), node("x1"), node("x2")]
-    sources = [node("x1"), node("x2"), table[f"xcore.{BYPASSES[bypass]}"][keep]]
-    bodies = [node("bb1"), node("bb2"), node("bb3")]
-    return drains, sources, bodies, node("dnwb")
+    common = table[f"xcore.{BYPASSES[bypass]}"][keep]
+    well = node("dnwb")
+    drains = [node("x0"), node("x1"), node("x2"), common]
+    sources = [node("x1"), node("x2"), common, common]
+    gates = [node("gb1"), node("gb2"), node("gb3"), well]
+    bodies = [node("bb1"), node("bb2"), node("bb3"), node("bbv")]
+    return drains, sources, gates, bodies, well
 
 
 def junction_forward(table, bypass, keep):
-    """Largest forward bias of a drain or source junction, and of a well junction."""
-    drains, sources, bodies, well = stack_nodes(table, bypass, keep)
+    """Largest forward bias of a drain or source junction, and of a well junction (each p-well to
+    the deep n-well, and the deep n-well to the substrate at 0 V)."""
+    drains, sources, _, bodies, well = stack_nodes(table, bypass, keep)
     diffusion = [np.max(body - side) for body, drain, source in zip(bodies, drains, sources)
                  for side in (drain, source)]
-    wells = [np.max(body - well) for body in bodies]
+    wells = [np.max(body - well) for body in bodies] + [np.max(-well)]
     return worst(diffusion, "max"), worst(wells, "max")
 
 
 def device_stress(table, bypass, keep):
-    """Largest drain-source and gate-terminal voltage over the devices of one stack."""
-    drains, sources, _, _ = stack_nodes(table, bypass, keep)
-    gates = [table[f"xcore.{bypass}.gb{index}"][keep] for index in (1, 2, 3)]
+    """Largest drain-source voltage, and largest voltage from a gate to its drain, source or body."""
+    drains, sources, gates, bodies, _ = stack_nodes(table, bypass, keep)
     vds = [np.max(np.abs(drain - source)) for drain, source in zip(drains, sources)]
-    vg = [np.max(np.abs(gate - side)) for gate, drain, source in zip(gates, drains, sources)
-          for side in (drain, source)]
+    vg = [np.max(np.abs(gate - side)) for gate, drain, source, body in zip(gates, drains, sources, bodies)
+          for side in (drain, source, body)]
     return worst(vds, "max"), worst(vg, "max")
 
 
@@ -64,10 +67,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     columns = ["amp", "ant", "refb", "vrefs#branch"]
     for bypass, common in BYPASSES.items():
-        columns += [f"xcore.{bypass}.{name}" for name in ("x0", "x1", "x2", "bb1", "bb2", "bb3", "dnwb")]
+        names = ("x0", "x1", "x2", "gb1", "gb2", "gb3", "bb1", "bb2", "bb3", "bbv", "dnwb")
+        columns += [f"xcore.{bypass}.{name}" for name in names]
         columns.append(f"xcore.{common}")
-    for bypass in GATED:
-        columns += [f"xcore.{bypass}.gb{index}" for index in (1, 2, 3)]
     table = read_table(os.path.join(folder, "compression.txt"), columns, min_rows=5000)
     time = table["time"]
     if time[-1] < LEVELS * STEP - 1e-12:
@@ -103,7 +105,7 @@ def main():
     forward = [junction_forward(table, bypass, keep) for bypass in BYPASSES]
     diffusion_forward = worst([pair[0] for pair in forward], "max")
     well_forward = worst([pair[1] for pair in forward], "max")
-    stress = [device_stress(table, bypass, keep) for bypass in GATED]
+    stress = [device_stress(table, bypass, keep) for bypass in BYPASSES]
 
     print(f"gain_small_db = {gain[0]:.4f}")
     print(f"gain_20dbm_db = {gain[level_20]:.4f}")

@@ -22,45 +22,63 @@
 
 * series resistor on the drive side
 * equation 2 of the reference paper, with the 3.16 V peak of 20 dBm and 0.6 V a device, asks for
-* only about 50 ohm, because the stack's own resistance is near 60 ohm. 1k is kept for harmonics
-* while the bypass is on, at about 9 ns of bypassed time constant. on the drive side it costs the
-* rising edge no follower headroom
-XRSE A X0 VSS sky130_fd_pr__res_high_po W=1.41 L=3.13
+* only about 50 ohm, because the stack's own resistance is near 85 ohm. about 650 ohm is kept for
+* harmonics while the bypass is on. on the drive side it costs the rising edge no follower headroom
+XRSE A X0 VSS sky130_fd_pr__res_high_po W=1.41 L=1.6
 
 * stack, drive side first
-* the stack follows a rising gate node as a source follower. 100 um each still carries 0.44 mA with
-* the node at 60% of 2.97 V at ss and -40 C, 1.7 times what a 40 ns rc budget needs there.
-* three in series hold each device near 2 V drain-source on the 20 dBm swing of the gate node
-XMB1 X0 GB1 X1 BB1 sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XMB2 X1 GB2 X2 BB2 sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XMB3 X2 GB3 B BB3 sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+* every junction and gate of the stack loads the series gate node of the throw while it is on,
+* so the devices are only as wide as the follower needs. 70 um each still carries three times
+* what a 40 ns rc budget needs with the node at 60% of 2.97 V, at both slow corners
+XMB1 X0 GB1 X1 BB1 sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
+XMB2 X1 GB2 X2 BB2 sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
+XMB3 X2 GB3 B BB3 sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
 
 * gate resistors
-* 20k is 28 times the gate reactance at 2 GHz and turns the stack on in about 3 ns
+* 20k is 20 times the gate reactance at 2 GHz and turns the stack on in about 2 ns
 XRGB1 EN GB1 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
 XRGB2 EN GB2 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
 XRGB3 EN GB3 VSS sky130_fd_pr__res_high_po W=0.69 L=41.29
 
-* bodies tied to their own sources
-* removes the body effect that would lower the follower's reach on a rising node
-XRBB1 BB1 X1 VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
-XRBB2 BB2 X2 VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
-XRBB3 BB3 B VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
-* p-well 7.4 x 28 um per device
-DPWB1 BB1 DNWB pwell_dnwell area=207
-DPWB1E BB1 DNWB pwell_dnwell_edge area=71
-DPWB2 BB2 DNWB pwell_dnwell area=207
-DPWB2E BB2 DNWB pwell_dnwell_edge area=71
-DPWB3 BB3 DNWB pwell_dnwell area=207
-DPWB3E BB3 DNWB pwell_dnwell_edge area=71
+* bodies biased from the enable
+* off, every p-well sits at 0 V, so a stack held at VDDH keeps all its junctions reverse-biased by
+* VDDH under the swing. on, the p-wells rise until their source junctions pass a few uA, which
+* lowers the follower's threshold. that forward bias only lasts for the one-shot
+XRBB1 BB1 EN VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
+XRBB2 BB2 EN VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
+XRBB3 BB3 EN VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
+* p-well 7.4 x 19.6 um per device
+DPWB1 BB1 DNWB pwell_dnwell area=145
+DPWB1E BB1 DNWB pwell_dnwell_edge area=54
+DPWB2 BB2 DNWB pwell_dnwell area=145
+DPWB2E BB2 DNWB pwell_dnwell_edge area=54
+DPWB3 BB3 DNWB pwell_dnwell area=145
+DPWB3E BB3 DNWB pwell_dnwell_edge area=54
+
+* inner nodes held at the level of A
+* with the p-wells at 0 V, junction leakage would pull X1 and X2 down and leave MB1 and MB3 with
+* all of VDDH. MB3 alone blocks, so the off resistance stays far above the common gate resistor
+XRDB1 X0 X1 VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
+XRDB2 X1 X2 VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
 
 * deep n-well
-* B rides the RF swing above VDDH while the throw is on. through 500k the well floats at 2 GHz
-* and keeps its p-wells within 0.25 V of forward bias at 20 dBm
+* biased from VDDH through 500k, so that it floats at 2 GHz
 XRDNWB VDDH DNWB VSS sky130_fd_pr__res_high_po W=0.35 L=500.81
-* 34.2 x 34 um around the three p-wells
-DSUBB VSS DNWB dnwell_psub area=1163
-DSUBBE VSS DNWB dnwell_psub_edge area=136
+* 48.2 x 25.6 um around the four p-wells
+DSUBB VSS DNWB dnwell_psub area=1234
+DSUBBE VSS DNWB dnwell_psub_edge area=148
+
+* well follower
+* with B at 0 V (the throw off) the p-wells must follow its swing, or the source junction of MB3
+* conducts on every negative peak and pumps the off gate node up. this device is inverted only
+* while the well sits VDDH above B, and then carries the well on the swing of B. with B at VDDH
+* (the throw on) it is off and adds little load to the series gate node, where every femtofarad
+* costs insertion loss. 12 x 5 um is the largest that keeps the loss within budget at ss and 85 C
+XMVB B DNWB B BBV sky130_fd_pr__nfet_g5v0d10v5 W=12 L=5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XRBBV BBV EN VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
+* p-well 11 x 15 um
+DPWBV BBV DNWB pwell_dnwell area=165
+DPWBVE BBV DNWB pwell_dnwell_edge area=52
 
 * estimated wire loads
 CWX0 X0 VSS 2f
