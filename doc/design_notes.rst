@@ -17,9 +17,14 @@ Level shifter OUTB lags OUT
 ---------------------------
 
 The power-up capacitor and the leakage device sit on the X side only, so OUTB rises about 240 ps
-after OUT for the same input edge (tt_1v80_27). START is OUT of one shifter and STROBE is OUTB of
-an identical one, so this skew lands directly in the calibration's decision. A MIM pad and matched
-gate loads on START in the replica cancel it, and the top level must keep STROBE on OUTB.
+after OUT for the same input edge (tt_1v80_27). START was OUT of one shifter and STROBE was OUTB
+of an identical one, so this skew landed directly in the calibration's decision, and a MIM pad on
+START evened it only at typical (decision error -0.113 ns at ss_1v62_m40, replica bench). The
+one-shot now has a PULSE_B output from a buffer matched to PULSE's, and STROBE is OUT of a shifter
+fed by PULSE_B, so START and STROBE come through identical paths. A smaller pad on START (about
+100 fF) remains for the delay of the freeze device, which turns off near the top of STROBE's
+edge. The decision error is now +0.010, -0.018, +0.021 and +0.029 ns at tt_1v80_27, ss_1v62_m40,
+ss_1v62_85 and ff_1v98_85 (replica bench).
 
 One-shot width law
 ------------------
@@ -111,12 +116,27 @@ full compensation, so this row is treated as sensitive.
 Bypass junctions at 20 dBm
 --------------------------
 
-In the transmit throw's series bypass, the device next to the gate node takes about 70% of the
-swing, so its body-source junction reaches 0.54 V forward at ff_1v98_85 (about 90 uA) and its
-gate-to-terminal voltage peaks at 5.1 V, against the 5.0 V rating (compression bench). Capacitors
-across the bypass devices and the series resistor on the gate-node side did not help. This is
-open and listed in the pending list.
+With every bypass body tied to its own source, the transmit throw's series bypass reached 0.54 V of
+forward bias on a body-source junction at ff_1v98_85 and a gate-to-terminal peak of 5.1 V against
+the 5.0 V rating (compression bench). Two causes were found. In the stack at VDDH (the on throw)
+every p-well sat at the DC level of its drain and source, so no reverse bias absorbed the swing. In
+the stack at 0 V (the off throw) node B swings about 1.2 V either side of 0 while the last p-well,
+held by the shared deep n-well, does not follow it. Three attempts were recorded:
 
+#. A 200 fF MIM capacitor from the deep n-well to B: 0.359 V and 4.276 V, but the insertion loss at
+   ss_1v62_85 rose to 1.537 dB, because the capacitor loads the on throw's gate node.
+#. A well follower (W 20, L 3.5) in place of the capacitor: 0.335 V and 4.738 V, loss 1.432 dB.
+#. The bodies biased from EN through 200k, 200k across the two drive-side devices, a well follower
+   of W 12 and L 5 (its gate on the deep n-well, drain and source on B), 70 um devices and a 650 ohm
+   series resistor: 0.377 V and 4.887 V at ff_1v98_85, 0.369 V and 4.608 V at tt_1v80_27, loss
+   1.408 dB at ss_1v62_85, bypassed time constant 24.1 to 28.5 ns.
+
+The third is the design. While the bypass is on, the bodies at EN forward-bias their source
+junctions by a few uA for the length of the pulse. The kit has no model of the vertical NPN that
+this drives into the deep n-well, so that current is an open risk. A steady 20 dBm through the real
+level shifters also loses 0.2 dB more at ff_1v98_85 than before (the off common gate nodes settle
+0.07 to 0.12 V higher), with no change through a 1k drive and no measurable DC current out of the
+bypass. The cause is not found.
 Double clock edges through the logic's input bridge
 ---------------------------------------------------
 
@@ -147,3 +167,22 @@ settled code exceeds the settling time and the width one code below falls short,
 weights. With the swap the search settled at code 22 with excess 0.50 ns and shortfall 3.54 ns
 (calibration bench, tt_1v80_27). The fault shows as a non-monotonic width (width(15) 116.8 ns and
 width(16) 56.1 ns, oneshot bench), so its fault entry names the one-shot's monotonic row.
+
+One-shot idle current
+---------------------
+
+The static bench read 37.9 uA at tt_1v80_27, of which the one-shot drew 35.9 uA. The pfet that
+presets the comparator's output node was gated by the run phase, which is also low while idle, so
+the preset node fed the unpowered input pair backwards into the diode-connected load. The preset
+now follows the trigger alone. The one-shot idles at 1.0 uA (its bias mirror) and the whole macro
+at 3.0 uA with IBIAS counted (static bench, tt_1v80_27).
+
+One-shot width at the top codes
+-------------------------------
+
+At ss_1v62_m40 the widths grow faster than linear above code 20 (a 14.6 ns step at code 24), and
+at ss_1v62_85 they flatten above code 27, because the one-shot comparator runs out of input
+common-mode range at the highest thresholds. The step near each corner's settling codes stays at
+4.4 to 6.9%, but the oneshot bench's figure, taken over every code from 8 up, reads 8.74% and
+8.14% there. A second CTRL edge late in a pulse gives a pulse 0.84 ns (ss_1v62_m40) and 1.75 ns
+(ss_1v62_85) shorter than a lone edge. Both are open and listed in the pending list.

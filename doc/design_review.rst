@@ -21,9 +21,11 @@ that now covers each case, and says so plainly where that part is not built yet.
        only approaches about 2.0 V through a weak stack, so the replica reports 90% while the real
        gates are near 1.4 V and the gate resistor finishes the edge (turn-on near 290 ns).
      - blocks switch_time
-     - Bypass bodies tied to their own sources through large resistors, bypass devices sized for
-       the follower current at ss_1v62_m40.
-     - bypass bench (gate voltage at the end of the bypass), switching bench
+     - Bypass devices sized for the follower current at ss_1v62_m40. The plan tied each bypass
+       body to its own source; the built stack biases the bodies from EN through large
+       resistors, which lifts them while the bypass is on and holds them at 0 V while it is off
+       (see finding R4).
+     - bypass bench (rows bypass_follower and bypass_reach), switching bench
        (gate_at_pulse_end_v), switch_time row
    * - R2
      - With a supply missing the search runs against a dead comparator and wraps, and with only
@@ -44,14 +46,17 @@ that now covers each case, and says so plainly where that part is not built yet.
      - The bypass stack had no deep n-well pin, so its p-wells forward-biased with the well at VSS,
        or node B forward-biased a junction on every peak with the well tied hard to VDDH.
      - blocks insertion_loss and static_current
-     - VDDH pin on trsw_bypass, deep n-well and bodies biased through large resistors.
-     - compression bench at ff_1v98_85; LVS of the drawn bypass is not built yet
+     - VDDH pin on trsw_bypass, deep n-well biased through a large resistor, bodies biased from
+       EN, and a well follower that carries the wells on the off throw's swing.
+     - compression bench at ff_1v98_85 (rows bypass_junctions, bypass_wells and
+       bypass_gate_stress); LVS of the drawn bypass is not built yet
    * - R5
      - The level shifter pull-down was sized at the listed corners, but at ss, -40 C, VDD18 1.62 V
        and VDDH 3.63 V it must be 44% stronger.
      - blocks whole_circuit at that crossing
      - Shifters sized at that crossing.
-     - ls bench at ss_1v62_m40 with VDDH 3.63 V (run outside CI)
+     - ls bench (row level_shift_delay); at ss_1v62_m40 with VDDH 3.63 V, run once outside CI,
+       2.26 ns
    * - R6
      - The loss budget counted Ron only. The on stack's junctions couple about 1 pF into a deep
        n-well that is AC ground when tied to VDDH, and a 4 x 1.5 mm stack reaches 1.7 to 1.9 dB.
@@ -64,14 +69,15 @@ that now covers each case, and says so plainly where that part is not built yet.
        exceeds threshold at ff_1v98_85 from about 13 dBm.
      - blocks p1db
      - MIM compensation capacitors across the upper devices of each stack.
-     - stack bench at ff_1v98_85 and 20 dBm, p1db rows
+     - stack bench at ff_1v98_85 and 20 dBm (row off_stack_threshold), p1db rows
    * - R8
      - A decision error of 10% of the width step lets all fourteen CI calibrations pass only about
        one time in four.
      - blocks cal_excess and cal_shortfall at random
      - Decision error held to 2% of the step, START and STROBE from same-polarity edges through
        identical level shifters.
-     - calibration bench at every corner and over ten mismatch samples (step_margin)
+     - replica bench (row decision_error), calibration bench at every corner and over ten
+       mismatch samples (row cal_step_margin)
    * - R9
      - With the RF source running through calibration the switching bench exceeds half an hour
        per corner.
@@ -83,13 +89,16 @@ that now covers each case, and says so plainly where that part is not built yet.
      - A bypass series resistor ten times too large fails no gating row.
      - a planted fault would go uncaught
      - A row of the project's own holds the bypassed time constant to 40 ns.
-     - bypass bench row; the model's fitted time constant is not built yet
+     - bypass bench (row bypassed_tau) and the planted fault bypass_resistor_ten_times; the
+       model's fitted time constant is not built yet
    * - R11
      - START followed PULSE, so the replica discharged at the very edge that strobes the
        comparator and the code landed one high.
      - blocks cal_shortfall
-     - A latch in the replica keeps it charging from START's rising edge until HOLD_N falls.
-     - calibration bench (step_margin)
+     - The plan's fix was a latch that keeps the replica charging until HOLD_N falls. The built
+       replica instead freezes its node at STROBE and compares the held value, which removes
+       the discharge altogether; HOLD_N still resets the node.
+     - calibration bench (row cal_step_margin)
    * - R12
      - The handshake read the previous trial's decision, or missed pulses shorter than a clock
        period.
@@ -113,17 +122,20 @@ that now covers each case, and says so plainly where that part is not built yet.
        decision can set VALID again before a long new pulse ends, and the logic reads the
        previous trial's answer.
      - blocks the calibration rows at slow crossings
-     - The comparator is held in precharge from HOLD_N low until the next strobe.
-     - replica bench and calibration bench with a trial longer than 300 ns
+     - The StrongARM is armed by FIRE and fires about 60 ns after the strobe, so a decision can
+       only follow the current trial's strobe.
+     - calibration bench; no bench yet runs a trial longer than 300 ns, because the widest
+       pulse is under 200 ns
    * - S2
      - A CTRL edge during a bypass pulse had no defined response, so a second edge late in a pulse
        got only the rest of it.
      - blocks switch_time in use
      - Every CTRL edge restarts the full width, also while PULSE is high.
-     - oneshot bench (retrigger case)
+     - oneshot bench (row oneshot_retrigger); a switching case with a second edge late in the
+       first pulse is not built yet
    * - S3
      - Calibration started before IBIAS had settled gives a wrong code with no error.
      - wrong code in use
      - RST_N may rise only after both supplies and IBIAS have settled; the datasheet and the port
        table say so.
-     - README port table (a rule of use, no bench)
+     - the rule of use under the port table in the README (no bench)
