@@ -1,3 +1,8 @@
+from .calibration import (CALIBRATION_COLUMNS, calibration_figures, calibration_margins, calibration_trials,
+                          clock_edges, code_at, read_calibration)
+from .compression import (BYPASSES, COMPRESSION_COLUMNS, available_dbm, compression_figures, dbm,
+                          delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
+                          nearest_level, read_compression, stack_terminals)
 from .errors import MeasureError
 from .files import read_table, read_touchstone
 from .rf import input_p1db, loss_db
@@ -29,4 +34,24 @@ __all__ = [
     "switching_figures",
     "CODE_BITS",
     "SWITCHING_COLUMNS",
+    "dbm",
+    "available_dbm",
+    "delivered_dbm",
+    "level_powers",
+    "nearest_level",
+    "stack_terminals",
+    "junction_forward",
+    "device_stress",
+    "junction_current",
+    "read_compression",
+    "compression_figures",
+    "BYPASSES",
+    "COMPRESSION_COLUMNS",
+    "code_at",
+    "clock_edges",
+    "calibration_trials",
+    "calibration_margins",
+    "read_calibration",
+    "calibration_figures",
+    "CALIBRATION_COLUMNS",
 ]
