@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv rtl typical cal test measures-test signoff pending layout extract model datasheet sweeps clean
+.PHONY: all venv rtl typical cal test measures-test signoff pending layout extract model datasheet sweeps crossings clean
 
 all: typical
 
@@ -50,3 +50,13 @@ layout extract model datasheet sweeps:
 
 clean:
 	rm -rf build
+
+CROSSINGS := ss_1v62_m40_vddh_high ff_1v62_85_low ss_res_low_m40 ff_res_high_85
+CROSSING_BENCHES := ls throw sparam bypass oneshot replica
+
+crossings: venv
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim tools/crossings.toml $$bench --corner $$corner || true; \
+	    done; \
+	done

@@ -1,0 +1,105 @@
+# sabre_trswitch
+
+sabre_trswitch is a 2 GHz single-pole double-throw transmit/receive switch for a low-power TDD
+radio on SKY130, delivered as a hard macro. Each throw is a stacked series branch and a stacked
+shunt branch of nfet_g5v0d10v5 devices in deep n-well, every gate behind its own res_high_po
+resistor and a large common gate resistor, so that the RF path sees a high impedance at every
+gate. The gate networks are therefore slow (over 1 us with the bypass off). At every control edge
+a one-shot turns on a narrow nfet_g5v0d10v5 bypass stack across each common gate resistor, and the
+gates charge through a low resistance while the switch changes state. At power-up a
+successive-approximation search sets the one-shot width to just exceed the settling time of a
+scaled replica of the bypassed gate network, and then stops its clock.
+
+```
+ CTRL ──┬────────────► level shifter ── gate drives ──┬──────────────┐
+        │                                             ▼              ▼
+  TX ───┼──────── throw TX (series 4x, shunt 4x) ── ANT ── throw RX ──────── RX
+        │                 ▲ bypass x2                      ▲ bypass x2
+        │                 └──────── EN ◄── level shifter ◄─┴────────┐
+        ▼                                                           │
+   one-shot (edge detector, timing capacitor, 5-bit current DAC) ── PULSE
+     ▲ CODE[4:0]   ▲ FIRE                        │
+     │             │                             ├─► START ─► replica RC ─┐
+  trsw_cal (SAR, clock gate) ◄── DECIDE, VALID ◄─┴─► STROBE ─► comparator ◄┘ 0.9 VDDH
+     ▲ CLK, RST_N, CTRL                  IBIAS ─► DAC mirror
+     └─► CAL_DONE, CAL_CODE[4:0], CAL_ERR
+```
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), from the benches of
+`signoff run signoff/trswitch.toml` on 2026-12-20 at the four corners of the locked rows, and
+gives the worst corner. Each row names its bench.
+
+| figure | limit | result | worst at | bench |
+| --- | --- | --- | --- | --- |
+| whole circuit calibrates and switches | works | works at every corner | | switching |
+| turn-on time, control at 50% to envelope at 90% | <= 250 ns (stretch 150 ns) | 61.9 ns | ss_1v62_85 | switching |
+| insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.408 dB | ss_1v62_85 | sparam |
+| isolation at 2 GHz | >= 20 dB | 31.2 dB | ss_1v62_85 | sparam |
+| input 1 dB compression at 2 GHz | >= 20 dBm | 30.8 dBm | ff_1v98_85 | compression |
+| second harmonic at 15 dBm, at ANT | stretch <= -55 dBc (model) | -43.1 dBc on transistors | tt_1v80_27 | compression |
+| calibration cycles | <= 80 | 35 | ss_1v62_85 | calibration |
+| width at the settled code less settling time | >= 0 | 0.47 ns (0.22 ns over ten mismatch samples) | ss_1v62_m40 | calibration |
+| settling time less width one code below | >= 0 | 0.47 ns (0.31 ns over ten mismatch samples) | ff_1v98_85 | calibration |
+| static current, both supplies, IBIAS counted | <= 20 uA | 3.0 uA | tt_1v80_27 | static |
+| model agreement | <= 15% | not built | | |
+
+The second harmonic row of the specification is a stretch goal judged on the model, which is not
+built; the transistor figure above is for reference and misses that goal by about 12 dB. The
+calibration logic passes its own bench (209 cases, no failure, at most 76 cycles) and its reset
+test in Icarus. The rows that are still open, with their figures, are in `signoff/pending`.
+
+## Ports
+
+| port | direction | level | function |
+| --- | --- | --- | --- |
+| ANT, TX, RX | RF | 0 V DC | 50 ohm ports, DC-coupled to the terminations |
+| CTRL | input | 1.8 V | high connects TX to ANT, low connects RX to ANT |
+| CLK | input | 1.8 V | 10 MHz calibration clock |
+| RST_N | input | 1.8 V | low holds the logic in reset; calibration starts when it rises |
+| IBIAS | input | | 2 uA into the pin, from VDD18 |
+| CAL_DONE | output | 1.8 V | high once the code has settled and the clock is stopped |
+| CAL_CODE[4:0] | output | 1.8 V | the settled code |
+| CAL_ERR | output | 1.8 V | high when the search ended at either end of the range; the code is then 31 |
+| VDD18, VDDH, VSS | supply | | 1.8 V and 3.3 V within 10%, ground |
+
+RST_N must rise only after both supplies are within range and IBIAS has settled. A bias current
+that is still rising during the first trial lengthens that trial's width and can clear a bit that
+should stay set, which gives a short code with CAL_ERR low. With VDD18 absent the level shifters
+rest with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE
+rises; an edge during calibration voids the trial in progress, which is then repeated.
+
+## Make targets
+
+| target | does |
+| --- | --- |
+| `make typical` | the whole switch and its calibration at tt_1v80_27, then S-parameters and compression: prints switching time, insertion loss, isolation and the second harmonic at 15 dBm |
+| `make cal CORNER=ss_1v62_m40` | the start-up calibration at one corner, with the settled code |
+| `make test` | the measures' tests, then `signoff run` on the configuration, then the pending list |
+| `make layout extract`, `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
+
+`make typical` and `make test` install what they need (a Python virtual environment with numpy,
+scipy and scikit-rf, and the logic compiled by Icarus Verilog). ngspice, Icarus Verilog and
+`signoff` come with the machine.
+
+## Sign-off
+
+`signoff` is the sign-off tool that this project needs; it is not part of the project. `signoff
+run signoff/trswitch.toml` runs every bench at the corners of the locked rows, over mismatch
+samples where a row asks for them, plus the planted faults. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are
+not built yet, stand in `signoff/pending` with their figures and reasons, which gives `SIGNOFF
+OPEN`.
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them |
+| `rtl/` | the calibration logic in SystemVerilog |
+| `benches/` | ngspice decks, their post scripts and the logic's command benches |
+| `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression and calibration benches |
+| `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
