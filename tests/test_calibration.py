@@ -1,17 +1,14 @@
 import math
-import os
-import subprocess
-import sys
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import benchfiles
+
 from trsw_measures import (CALIBRATION_COLUMNS, CODE_BITS, MeasureError, calibration_figures, calibration_margins,
                            calibration_trials, clock_edges, code_at, read_calibration)
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 VDDH = 3.3
 CLOCK_PERIOD = 100e-9
@@ -105,16 +102,11 @@ def trial_list(table):
 
 
 def write_table(path, table, columns=None, rows=None):
-    names = ["time"] + (columns or CALIBRATION_COLUMNS)
-    data = np.column_stack([table[name] for name in names])[:rows]
-    np.savetxt(path, data, fmt="% .9e", header=" ".join(names), comments="")
-    return path
+    return benchfiles.write_table(path, table, ["time"] + (columns or CALIBRATION_COLUMNS), rows)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "calibration_post.py")],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+    return benchfiles.run_post("calibration_post.py", folder)
 
 
 def flat_bits(code, points=11):
@@ -334,14 +326,7 @@ def test_post_script_figures(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
 def test_post_script_fails_clearly(tmp_path, damage):
     if damage != "missing":
-        path = write_table(tmp_path / "calibration.txt", calibration_table())
-        text = path.read_text()
-        if damage == "truncated":
-            path.write_text(text[: len(text) // 3])
-        else:
-            lines = text.splitlines()
-            lines[-1] = lines[-1].replace("e", "?", 1)
-            path.write_text("\n".join(lines) + "\n")
+        benchfiles.damage(write_table(tmp_path / "calibration.txt", calibration_table()), damage)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

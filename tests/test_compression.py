@@ -1,18 +1,15 @@
 import math
-import os
-import subprocess
-import sys
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import pytest
+
+import benchfiles
 
 from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, MeasureError, available_dbm, compression_figures, dbm,
                            delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
                            nearest_level, read_compression)
 
-ROOT = Path(__file__).resolve().parent.parent
 F0 = 2e9
 STEP = 20e-9
 SETTLE = 10e-9
@@ -98,16 +95,11 @@ def sweep_table(levels=LEVELS_DBM):
 
 
 def write_table(path, table, columns=None, rows=None):
-    names = ["time"] + (columns or COMPRESSION_COLUMNS)
-    data = np.column_stack([table[name] for name in names])[:rows]
-    np.savetxt(path, data, fmt="% .9e", header=" ".join(names), comments="")
-    return path
+    return benchfiles.write_table(path, table, ["time"] + (columns or COMPRESSION_COLUMNS), rows)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "compression_post.py")],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+    return benchfiles.run_post("compression_post.py", folder)
 
 
 # power levels
@@ -334,14 +326,7 @@ def test_post_script_figures(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
 def test_post_script_fails_clearly(tmp_path, damage):
     if damage != "missing":
-        path = write_table(tmp_path / "compression.txt", sweep_table())
-        text = path.read_text()
-        if damage == "truncated":
-            path.write_text(text[: len(text) // 3])
-        else:
-            lines = text.splitlines()
-            lines[-1] = lines[-1].replace("e", "?", 1)
-            path.write_text("\n".join(lines) + "\n")
+        benchfiles.damage(write_table(tmp_path / "compression.txt", sweep_table()), damage)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -1,17 +1,14 @@
 import math
-import os
-import subprocess
-import sys
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import benchfiles
+
 from trsw_measures import (CODE_BITS, SWITCHING_COLUMNS, MeasureError, calibration_cycles, crossing,
                            read_switching, settled_bit, settled_code, switching_figures, value_at)
 
-ROOT = Path(__file__).resolve().parent.parent
 F0 = 2e9
 VDD = 1.8
 VDDH = 3.3
@@ -127,16 +124,11 @@ def edges(table):
 
 
 def write_table(path, table, columns=None, rows=None):
-    names = ["time"] + (columns or SWITCHING_COLUMNS + ["clk"])
-    data = np.column_stack([table[name] for name in names])[:rows]
-    np.savetxt(path, data, fmt="% .10e", header=" ".join(names), comments="")
-    return path
+    return benchfiles.write_table(path, table, ["time"] + (columns or SWITCHING_COLUMNS + ["clk"]), rows, digits=10)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "switching_post.py")],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+    return benchfiles.run_post("switching_post.py", folder)
 
 
 # known answers
@@ -317,9 +309,7 @@ def test_post_script_figures(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "truncated"])
 def test_post_script_fails_clearly(tmp_path, damage):
     if damage == "truncated":
-        path = write_table(tmp_path / "switching.txt", switching_table())
-        text = path.read_text()
-        path.write_text(text[: len(text) // 3])
+        benchfiles.damage(write_table(tmp_path / "switching.txt", switching_table()), damage)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
