@@ -186,3 +186,17 @@ common-mode range at the highest thresholds. The step near each corner's settlin
 4.4 to 6.9%, but the oneshot bench's figure, taken over every code from 8 up, reads 8.74% and
 8.14% there. A second CTRL edge late in a pulse gives a pulse 0.84 ns (ss_1v62_m40) and 1.75 ns
 (ss_1v62_85) shorter than a lone edge. Both are open and listed in the pending list.
+
+Crossings of the ranges
+-----------------------
+
+The crossings that the corners leave out were run once outside CI with `make crossings`
+(tools/crossings.toml, schematic): ss at -40 C with VDD18 1.62 V and VDDH 3.63 V, ff at 85 C with
+VDD18 1.62 V and VDDH 2.97 V, ss transistors at -40 C with low resistors and capacitors, and ff
+transistors at 85 C with high resistors and capacitors. The level shifter (2.12 to 2.69 ns), the
+throw, the S-parameters (loss 1.13 dB at most, isolation 32.7 dB at least), the bypass (bypassed
+time constant 23.6 to 28.0 ns, follower margin 4.2 at least) and the replica (decision error
+-0.047 to +0.039 ns) met their rows at all four. The series gate time constant with the bypass off
+falls to 996 ns with ss transistors and low resistors at -40 C, against the 1 us that is asked at
+typical only. The one-shot's crossing runs picked up a version of the one-shot that was being
+changed at the time, so they do not count and stand in the pending list.
