@@ -18,7 +18,7 @@ RCODE3 code3_src code3 1k
 RCODE4 code4_src code4 1k
 
 * after the sweep, at code 16: a lone CTRL fall, then a fall 60 ns into the pulse of a rise
-VCTRL ctrl_src 0 PWL(0 0 13300n 0 13300.2n {vdd} 13500n {vdd} 13500.2n 0 13700n 0 13700.2n {vdd} 13760n {vdd} 13760.2n 0)
+VCTRL ctrl_src 0 PWL(0 0 13300n 0 13300.2n {vdd} 13700n {vdd} 13700.2n 0 14100n 0 14100.2n {vdd} 14160n {vdd} 14160.2n 0)
 RCTRL ctrl_src ctrl 1k
 
 XOS ctrl fire code4 code3 code2 code1 code0 ibias pulse pulse_b vdd18 0 trsw_oneshot
@@ -33,7 +33,7 @@ VHALF half 0 {vdd/2}
 .control
 set num_threads=1
 save pulse pulse_b half ctrl
-tran 0.1n 13950n 0 0.2n
+tran 0.1n 14400n 0 0.2n
 let level = v(half)[0]
 let width = vector(32)
 let good = 1
@@ -54,13 +54,13 @@ while k < 32
   let k = k + 1
 end
 let w = -1
-meas tran w trig v(ctrl) val=$&level fall=1 targ v(pulse) val=$&level fall=1 td=13450e-9
+meas tran w trig v(ctrl) val=$&level fall=1 targ v(pulse) val=$&level fall=1 td=13650e-9
 let lone = -1
 if w > 0
   let lone = w
 end
 let w = -1
-meas tran w trig v(ctrl) val=$&level fall=2 targ v(pulse) val=$&level fall=1 td=13730e-9
+meas tran w trig v(ctrl) val=$&level fall=2 targ v(pulse) val=$&level fall=1 td=14130e-9
 let retrig = -1
 if w > 0
   let retrig = w

@@ -111,8 +111,8 @@ XMRPA reset_t active VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436
 XMRPB reset_t trig_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRNA reset_t active reset_mid VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRNB reset_mid trig_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* empties 0.5 pF from 0.7 V well inside the trigger
-XMRST timing reset_t VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* empties the timing capacitor inside the trigger, also on a retrigger late in a pulse
+XMRST timing reset_t VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * run phase and bit enables
 XMRUP run reset_t VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -205,21 +205,24 @@ XMPD5_14 dac4 pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 
 XMPD5_15 dac4 pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMST4 dac4 en4 thresh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSD4 dac4 trig VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 19 mV per unit, in poly so that the width follows the replica's resistors
-XRTH thresh VSS VSS sky130_fd_pr__res_high_po W=1.41 L=277
+* in poly so that the width follows the replica's resistors
+* kept short so that the top threshold stays below 0.5 V, where the comparator's tail and the nfet
+* bit switches still have headroom at 1.62 V
+XRTH thresh VSS VSS sky130_fd_pr__res_high_po W=1.41 L=139
 
-* charge current, eight units
+* charge current, four units
 XMPC0 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC1 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC2 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC3 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC4 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC5 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC6 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC7 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCSW chg active timing VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 4.5 mV/ns at 2 uA
-XCT timing VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+
+* timing capacitor
+* pfet gate capacitance rather than mim, because its corner spread offsets the poly's as the
+* replica's gate capacitance does, so the step stays under 8% of the settling time at every corner
+* the channel is referred to VDD18 so that it stays inverted over the whole ramp
+XCTA VDD18 timing VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=6.4 L=6.3 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XCTB VDD18 timing VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=6.4 L=6.3 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * comparator, off while idle
 * switched at the drains, because switching the sources would pull pbias on every pulse
