@@ -32,8 +32,8 @@ One-shot width law
 Charging the timing capacitor from the binary current DAC gives a width proportional to the
 inverse of the code current, whose step near the settling time cannot stay under 8% over the
 corner spread. The DAC current now sets the threshold across a res_high_po resistor while a fixed
-current from the same mirror charges the capacitor. The width is then linear in the code (about
-4.2 ns a code at tt_1v80_27, oneshot bench) and follows the poly resistors as the replica does.
+current from the same mirror charges the capacitor. The width is then linear in the code and
+follows the poly resistors as the replica does.
 
 One-shot comparator, threshold and bias disturbances
 ----------------------------------------------------
@@ -177,15 +177,34 @@ the preset node fed the unpowered input pair backwards into the diode-connected 
 now follows the trigger alone. The one-shot idles at 1.0 uA (its bias mirror) and the whole macro
 at 3.0 uA with IBIAS counted (static bench, tt_1v80_27).
 
-One-shot width at the top codes
--------------------------------
+One-shot width at the top codes, range and retrigger
+----------------------------------------------------
 
-At ss_1v62_m40 the widths grow faster than linear above code 20 (a 14.6 ns step at code 24), and
-at ss_1v62_85 they flatten above code 27, because the one-shot comparator runs out of input
-common-mode range at the highest thresholds. The step near each corner's settling codes stays at
-4.4 to 6.9%, but the oneshot bench's figure, taken over every code from 8 up, reads 8.74% and
-8.14% there. A second CTRL edge late in a pulse gives a pulse 0.84 ns (ss_1v62_m40) and 1.75 ns
-(ss_1v62_85) shorter than a lone edge. Both are open and listed in the pending list.
+At ss_1v62_m40 the widths grew faster than linear above code 20 (a 14.6 ns step at code 24), and at
+ss_1v62_85 they flattened above code 27 (oneshot bench, step 8.74% and 8.14% over codes 8 and up).
+The top thresholds, 0.62 to 0.81 V over the corners, left no headroom for the comparator's pfet
+tail and the nfet bit switches. Width(31) at ff_1v98_85 was also 120.8 ns, short of 1.5 times the
+longest settling time over the corners (146 ns). Two attempts were recorded:
+
+#. Half the threshold resistor, half the charge current and a larger MIM capacitor. Every row
+   passed, but the MIM capacitor spreads 1.65 times between ss_1v62_m40 and ff_1v98_85 while the
+   replica's settling time spreads 1.11 times, so the step at the settling code of ss_1v62_m40 was
+   8.2 to 8.9% and the calibration's step margin fell to 0.026.
+#. The same thresholds (0.42 to 0.50 V at the top code) and charge current, with the timing
+   capacitor made of two pfet_01v8 gates held in inversion, whose spread (1.18 to 1.25) follows the
+   replica's. Width(0) is 29.2 to 30.6 ns, width(31) 162.8 to 198.1 ns, the largest step over codes
+   8 and up 6.6 to 7.4%, and the step at each corner's settling code 5.6 to 6.6% (oneshot and
+   calibration benches, all four corners).
+
+The second is the design. The retrigger figure had read a pulse up to 1.75 ns short of a lone
+edge's at the slow corners, but the lone edge in that bench came only about 92 ns after the
+previous pulse ended, and the width depends on the idle time before a pulse. With 300 ns of idle
+the old one-shot already gave +1.1 to +1.4 ns. The bench now leaves that idle time, and a
+retriggered pulse comes out 6.1 to 7.0 ns longer than a lone one, for a reason not yet isolated.
+PULSE_B rises within 0.032 ns of PULSE's fall over the corners (-0.0317 ns at tt_1v80_27), and its
+skew moves with the code by up to 0.05 ns at ss_1v62_m40. In one mismatch sample at ss_1v62_85, a
+corner where no mismatch row applies, the shortfall was -0.24 ns, which points to a decision error
+under mismatch there well above 0.08 ns.
 
 Crossings of the ranges
 -----------------------
