@@ -40,13 +40,13 @@ gives the worst corner. Each row names its bench.
 | input 1 dB compression at 2 GHz | >= 20 dBm | 30.8 dBm | ff_1v98_85 | compression |
 | second harmonic at 15 dBm, at ANT | stretch <= -55 dBc (model) | -43.1 dBc on transistors | tt_1v80_27 | compression |
 | calibration cycles | <= 80 | 35 | ss_1v62_85 | calibration |
-| width at the settled code less settling time | >= 0 | 0.47 ns (0.22 ns over ten mismatch samples) | ss_1v62_m40 | calibration |
-| settling time less width one code below | >= 0 | 0.47 ns (0.31 ns over ten mismatch samples) | ff_1v98_85 | calibration |
+| width at the settled code less settling time | >= 0 | 1.26 ns (0.68 ns over ten mismatch samples) | tt_1v80_27 | calibration |
+| settling time less width one code below | >= 0 | 2.16 ns (0.79 ns over ten mismatch samples) | ss_1v62_85 | calibration |
 | static current, both supplies, IBIAS counted | <= 20 uA | 3.0 uA | tt_1v80_27 | static |
 | model agreement | <= 15% | not built | | |
 
 The second harmonic row of the specification is a stretch goal judged on the model, which is not
-built; the transistor figure above is for reference and misses that goal by about 12 dB. The
+built. The transistor figure above is given for reference and misses that goal by about 12 dB. The
 calibration logic passes its own bench (209 cases, no failure, at most 76 cycles) and its reset
 test in Icarus. The rows that are still open, with their figures, are in `signoff/pending`.
 
