@@ -77,6 +77,7 @@ rises; an edge during calibration voids the trial in progress, which is then rep
 | `make typical` | the whole switch and its calibration at tt_1v80_27, then S-parameters and compression: prints switching time, insertion loss, isolation and the second harmonic at 15 dBm |
 | `make cal CORNER=ss_1v62_m40` | the start-up calibration at one corner, with the settled code |
 | `make test` | the measures' tests, then `signoff run` on the configuration, then the pending list |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
 | `make layout extract`, `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
