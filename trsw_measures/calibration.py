@@ -2,7 +2,7 @@ import numpy as np
 
 from .errors import MeasureError
 from .files import read_table
-from .switching import CODE_BITS, value_at
+from .switching import CODE_BITS, code_from_bits, value_at
 from .waveforms import crossing
 
 CALIBRATION_COLUMNS = ["clk", "rst_n", "pulse", "start", "xrep.rep", "cal_done", "cal_err", *CODE_BITS,
@@ -23,12 +23,7 @@ def read_calibration(path):
 
 def code_at(t, bits, level, time):
     """Code from the bit waveforms at one time, most significant bit first."""
-    if len(bits) == 0:
-        raise MeasureError("no code bits")
-    code = 0
-    for bit in bits:
-        code = 2 * code + int(value_at(t, bit, time) > level)
-    return code
+    return code_from_bits([int(value_at(t, bit, time) > level) for bit in bits])
 
 
 def clock_edges(t, clock, level, after, before):

@@ -47,14 +47,19 @@ def settled_bit(t, v, level, after):
     return int(np.median(v[keep]) > level)
 
 
-def settled_code(t, bits, level, after):
-    """Code from the bit waveforms, most significant first, each read after `after`."""
-    if len(bits) == 0:
+def code_from_bits(values):
+    """Code from bit values (0 or 1), most significant first."""
+    if len(values) == 0:
         raise MeasureError("no code bits")
     code = 0
-    for bit in bits:
-        code = 2 * code + settled_bit(t, bit, level, after)
+    for value in values:
+        code = 2 * code + value
     return code
+
+
+def settled_code(t, bits, level, after):
+    """Code from the bit waveforms, most significant first, each read after `after`."""
+    return code_from_bits([settled_bit(t, bit, level, after) for bit in bits])
 
 
 def calibration_cycles(t, rst_n, cal_done, level, clock_period):
