@@ -1,4 +1,5 @@
 bypassed gate time constant and follower reach of the series branch
+.include $ROOT/cells/trsw_top.spice
 VDDH vddh 0 {vddh}
 
 * drives through 1k with 1 ns edges: series off at 22 ns, on again at 1002 ns,
@@ -10,15 +11,15 @@ RGS gs_src gs 1k
 RGH gh_src gh 1k
 REN en_src en 1k
 
-XTH ant rf gs_th gsc_th gh ghc vddh 0 trsw_throw
+XTH ant rf gs_th gsc_th gh ghc vddh 0 trsw_throw_with_wells
 
 * ammeters at both series gate pins, so that the gate charge leaves out the bypass body current,
 * which enters GSC and leaves again through GS while the enable is high
 VQGS gs gs_th 0
 VQGSC gsc gsc_th 0
 
-XBS gs gsc en vddh 0 trsw_bypass
-XBH gh ghc en vddh 0 trsw_bypass
+XBS gs gsc en vddh 0 trsw_bypass_with_wells
+XBH gh ghc en vddh 0 trsw_bypass_with_wells
 RANT ant 0 50
 RRF rf 0 50
 
@@ -26,7 +27,7 @@ RRF rf 0 50
 VFA fa 0 {vddh}
 VFEN fen 0 {vddh}
 VFB fb 0 {0.6 * vddh}
-XBF fa fb fen vddh 0 trsw_bypass
+XBF fa fb fen vddh 0 trsw_bypass_with_wells
 
 .control
 set num_threads=1
@@ -37,7 +38,7 @@ if follower_ua > 0
   print follower_ua
 end
 
-save vddh gs_src gs xth.gs1 xth.gs4 VQGS#branch VQGSC#branch
+save vddh gs_src gs xth.xdrawn.gs1 xth.xdrawn.gs4 VQGS#branch VQGSC#branch
 tran 0.5n 1.7u 0 0.5n
 let vh = v(vddh)[0]
 let half = 0.5 * vh
@@ -46,8 +47,8 @@ let fall_level = 0.368 * vh
 * falling edge: the bypass is a plain resistor here
 let t_fall1 = -1
 let t_fall4 = -1
-meas tran t_fall1 trig v(gs_src) val=$&half fall=1 targ v(xth.gs1) val=$&fall_level fall=1
-meas tran t_fall4 trig v(gs_src) val=$&half fall=1 targ v(xth.gs4) val=$&fall_level fall=1
+meas tran t_fall1 trig v(gs_src) val=$&half fall=1 targ v(xth.xdrawn.gs1) val=$&fall_level fall=1
+meas tran t_fall4 trig v(gs_src) val=$&half fall=1 targ v(xth.xdrawn.gs4) val=$&fall_level fall=1
 
 * gate charge of the series stack over the falling edge
 let gate_current = -(VQGS#branch + VQGSC#branch)
@@ -63,8 +64,8 @@ if t_fall1 > 0 & t_fall4 > 0 & charge > 0 & op1.follower_ua > 0
   let t_end = 1002.5n + width
   let v_end1 = -1
   let v_end4 = -1
-  meas tran v_end1 find v(xth.gs1) at=$&t_end
-  meas tran v_end4 find v(xth.gs4) at=$&t_end
+  meas tran v_end1 find v(xth.xdrawn.gs1) at=$&t_end
+  meas tran v_end4 find v(xth.xdrawn.gs4) at=$&t_end
   if v_end1 > 0 & v_end4 > 0
     let gate_frac = (v_end1 + v_end4 - abs(v_end1 - v_end4)) / 2 / vh
     print gate_frac

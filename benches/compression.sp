@@ -34,27 +34,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save amp ant refb VREFS#branch
-+ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbyhtx.gb1 xcore.xbyhtx.gb2 xcore.xbyhtx.gb3
-+ xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3 xcore.xbyhrx.gb1 xcore.xbyhrx.gb2 xcore.xbyhrx.gb3
-+ xcore.xbystx.x0 xcore.xbystx.x1 xcore.xbystx.x2 xcore.gsc_tx
++ xcore.xbystx.xdrawn.gb1 xcore.xbystx.xdrawn.gb2 xcore.xbystx.xdrawn.gb3 xcore.xbyhtx.xdrawn.gb1 xcore.xbyhtx.xdrawn.gb2 xcore.xbyhtx.xdrawn.gb3
++ xcore.xbysrx.xdrawn.gb1 xcore.xbysrx.xdrawn.gb2 xcore.xbysrx.xdrawn.gb3 xcore.xbyhrx.xdrawn.gb1 xcore.xbyhrx.xdrawn.gb2 xcore.xbyhrx.xdrawn.gb3
++ xcore.xbystx.xdrawn.x0 xcore.xbystx.xdrawn.x1 xcore.xbystx.xdrawn.x2 xcore.gsc_tx
 + xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.bbv xcore.xbystx.dnwb
-+ xcore.xbyhtx.x0 xcore.xbyhtx.x1 xcore.xbyhtx.x2 xcore.ghc_tx
++ xcore.xbyhtx.xdrawn.x0 xcore.xbyhtx.xdrawn.x1 xcore.xbyhtx.xdrawn.x2 xcore.ghc_tx
 + xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.bbv xcore.xbyhtx.dnwb
-+ xcore.xbysrx.x0 xcore.xbysrx.x1 xcore.xbysrx.x2 xcore.gsc_rx
++ xcore.xbysrx.xdrawn.x0 xcore.xbysrx.xdrawn.x1 xcore.xbysrx.xdrawn.x2 xcore.gsc_rx
 + xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.bbv xcore.xbysrx.dnwb
-+ xcore.xbyhrx.x0 xcore.xbyhrx.x1 xcore.xbyhrx.x2 xcore.ghc_rx
++ xcore.xbyhrx.xdrawn.x0 xcore.xbyhrx.xdrawn.x1 xcore.xbyhrx.xdrawn.x2 xcore.ghc_rx
 + xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.bbv xcore.xbyhrx.dnwb
 tran 15p 260n 0 15p
 wrdata compression.txt amp ant refb VREFS#branch
-+ xcore.xbystx.gb1 xcore.xbystx.gb2 xcore.xbystx.gb3 xcore.xbyhtx.gb1 xcore.xbyhtx.gb2 xcore.xbyhtx.gb3
-+ xcore.xbysrx.gb1 xcore.xbysrx.gb2 xcore.xbysrx.gb3 xcore.xbyhrx.gb1 xcore.xbyhrx.gb2 xcore.xbyhrx.gb3
-+ xcore.xbystx.x0 xcore.xbystx.x1 xcore.xbystx.x2 xcore.gsc_tx
++ xcore.xbystx.xdrawn.gb1 xcore.xbystx.xdrawn.gb2 xcore.xbystx.xdrawn.gb3 xcore.xbyhtx.xdrawn.gb1 xcore.xbyhtx.xdrawn.gb2 xcore.xbyhtx.xdrawn.gb3
++ xcore.xbysrx.xdrawn.gb1 xcore.xbysrx.xdrawn.gb2 xcore.xbysrx.xdrawn.gb3 xcore.xbyhrx.xdrawn.gb1 xcore.xbyhrx.xdrawn.gb2 xcore.xbyhrx.xdrawn.gb3
++ xcore.xbystx.xdrawn.x0 xcore.xbystx.xdrawn.x1 xcore.xbystx.xdrawn.x2 xcore.gsc_tx
 + xcore.xbystx.bb1 xcore.xbystx.bb2 xcore.xbystx.bb3 xcore.xbystx.bbv xcore.xbystx.dnwb
-+ xcore.xbyhtx.x0 xcore.xbyhtx.x1 xcore.xbyhtx.x2 xcore.ghc_tx
++ xcore.xbyhtx.xdrawn.x0 xcore.xbyhtx.xdrawn.x1 xcore.xbyhtx.xdrawn.x2 xcore.ghc_tx
 + xcore.xbyhtx.bb1 xcore.xbyhtx.bb2 xcore.xbyhtx.bb3 xcore.xbyhtx.bbv xcore.xbyhtx.dnwb
-+ xcore.xbysrx.x0 xcore.xbysrx.x1 xcore.xbysrx.x2 xcore.gsc_rx
++ xcore.xbysrx.xdrawn.x0 xcore.xbysrx.xdrawn.x1 xcore.xbysrx.xdrawn.x2 xcore.gsc_rx
 + xcore.xbysrx.bb1 xcore.xbysrx.bb2 xcore.xbysrx.bb3 xcore.xbysrx.bbv xcore.xbysrx.dnwb
-+ xcore.xbyhrx.x0 xcore.xbyhrx.x1 xcore.xbyhrx.x2 xcore.ghc_rx
++ xcore.xbyhrx.xdrawn.x0 xcore.xbyhrx.xdrawn.x1 xcore.xbyhrx.xdrawn.x2 xcore.ghc_rx
 + xcore.xbyhrx.bb1 xcore.xbyhrx.bb2 xcore.xbyhrx.bb3 xcore.xbyhrx.bbv xcore.xbyhrx.dnwb
 .endc
 .end

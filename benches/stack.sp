@@ -1,4 +1,5 @@
 off-stack device voltages at 20 dBm, 2 GHz, transmit state, after the gate and well bias settle
+.include $ROOT/cells/trsw_top.spice
 VDDH vddh 0 {vddh}
 
 * gate drives and bypass enable through 1k: transmit throw on, bypass off
@@ -10,12 +11,12 @@ RGSRX off_src gs_rx 1k
 RGHRX on_src gh_rx 1k
 REN off_src en 1k
 
-XTX ant tx gs_tx gsc_tx gh_tx ghc_tx vddh 0 trsw_throw
-XRX ant rx gs_rx gsc_rx gh_rx ghc_rx vddh 0 trsw_throw
-XBSTX gs_tx gsc_tx en vddh 0 trsw_bypass
-XBHTX gh_tx ghc_tx en vddh 0 trsw_bypass
-XBSRX gs_rx gsc_rx en vddh 0 trsw_bypass
-XBHRX gh_rx ghc_rx en vddh 0 trsw_bypass
+XTX ant tx gs_tx gsc_tx gh_tx ghc_tx vddh 0 trsw_throw_with_wells
+XRX ant rx gs_rx gsc_rx gh_rx ghc_rx vddh 0 trsw_throw_with_wells
+XBSTX gs_tx gsc_tx en vddh 0 trsw_bypass_with_wells
+XBHTX gh_tx ghc_tx en vddh 0 trsw_bypass_with_wells
+XBSRX gs_rx gsc_rx en vddh 0 trsw_bypass_with_wells
+XBHRX gh_rx ghc_rx en vddh 0 trsw_bypass_with_wells
 
 * 20 dBm available from 50 ohm, ramped over 10 ns. the off gates and p-wells drift for about
 * 1.5 us under the swing, so the peaks are taken after 2 us
@@ -37,39 +38,39 @@ XREFH dshu gref 0 bshu sky130_fd_pr__nfet_g5v0d10v5 W=360 L=0.5 nf=36 ad=52.2 as
 .control
 set num_threads=1
 
-save ant xrx.gs1 xrx.gs2 xrx.gs3 xrx.gs4 xrx.ns1 xrx.ns2 xrx.ns3 rx
-+ tx xtx.gh1 xtx.gh2 xtx.gh3 xtx.gh4 xtx.nh1 xtx.nh2 xtx.nh3
+save ant xrx.xdrawn.gs1 xrx.xdrawn.gs2 xrx.xdrawn.gs3 xrx.xdrawn.gs4 xrx.xdrawn.ns1 xrx.xdrawn.ns2 xrx.xdrawn.ns3 rx
++ tx xtx.xdrawn.gh1 xtx.xdrawn.gh2 xtx.xdrawn.gh3 xtx.xdrawn.gh4 xtx.xdrawn.nh1 xtx.xdrawn.nh2 xtx.xdrawn.nh3
 + xrx.bs1 xrx.bs2 xrx.bs3 xrx.bs4 xtx.bh1 xtx.bh2 xtx.bh3 xtx.bh4 vdser#branch vdshu#branch
 tran 15p 2000n 0 15p
 
 * receive series stack, antenna side first
 let n0 = v(ant)
-let n1 = v(xrx.ns1)
-let n2 = v(xrx.ns2)
-let n3 = v(xrx.ns3)
+let n1 = v(xrx.xdrawn.ns1)
+let n2 = v(xrx.xdrawn.ns2)
+let n3 = v(xrx.xdrawn.ns3)
 let n4 = v(rx)
 let vds_s1 = abs(n0 - n1)
 let vds_s2 = abs(n1 - n2)
 let vds_s3 = abs(n2 - n3)
 let vds_s4 = abs(n3 - n4)
-let vgs_s1 = v(xrx.gs1) - (n0 + n1 - vds_s1) / 2
-let vgs_s2 = v(xrx.gs2) - (n1 + n2 - vds_s2) / 2
-let vgs_s3 = v(xrx.gs3) - (n2 + n3 - vds_s3) / 2
-let vgs_s4 = v(xrx.gs4) - (n3 + n4 - vds_s4) / 2
+let vgs_s1 = v(xrx.xdrawn.gs1) - (n0 + n1 - vds_s1) / 2
+let vgs_s2 = v(xrx.xdrawn.gs2) - (n1 + n2 - vds_s2) / 2
+let vgs_s3 = v(xrx.xdrawn.gs3) - (n2 + n3 - vds_s3) / 2
+let vgs_s4 = v(xrx.xdrawn.gs4) - (n3 + n4 - vds_s4) / 2
 
 * transmit shunt stack, port side first
 let m0 = v(tx)
-let m1 = v(xtx.nh1)
-let m2 = v(xtx.nh2)
-let m3 = v(xtx.nh3)
+let m1 = v(xtx.xdrawn.nh1)
+let m2 = v(xtx.xdrawn.nh2)
+let m3 = v(xtx.xdrawn.nh3)
 let vds_h1 = abs(m0 - m1)
 let vds_h2 = abs(m1 - m2)
 let vds_h3 = abs(m2 - m3)
 let vds_h4 = abs(m3)
-let vgs_h1 = v(xtx.gh1) - (m0 + m1 - vds_h1) / 2
-let vgs_h2 = v(xtx.gh2) - (m1 + m2 - vds_h2) / 2
-let vgs_h3 = v(xtx.gh3) - (m2 + m3 - vds_h3) / 2
-let vgs_h4 = v(xtx.gh4) - (m3 - vds_h4) / 2
+let vgs_h1 = v(xtx.xdrawn.gh1) - (m0 + m1 - vds_h1) / 2
+let vgs_h2 = v(xtx.xdrawn.gh2) - (m1 + m2 - vds_h2) / 2
+let vgs_h3 = v(xtx.xdrawn.gh3) - (m2 + m3 - vds_h3) / 2
+let vgs_h4 = v(xtx.xdrawn.gh4) - (m3 - vds_h4) / 2
 
 * peaks and p-well levels over the last ten periods
 let ant_pk = -1

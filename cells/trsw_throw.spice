@@ -1,24 +1,5 @@
 * trsw_throw
-.subckt trsw_throw ANT RF GS GSC GH GHC VDDH VSS
-
-* well junctions
-* the kit's pw2dn and ps2dn subcircuits scale their series resistance 1e12 too low (9e-10 ohm um2),
-* which leaves ngspice with no operating point on a well fed through a resistor, and ngspice-45's
-* sidewall charge stops the time step once such a junction nears forward bias. each junction is
-* therefore two plain diodes on the kit's corner parameters, one for the area and one for the edge
-* (its area given as the perimeter), with the 900 ohm um2 of the kit's standalone diode files
-.model pwell_dnwell d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cta=0.0016157
-+ tpb=0.0025003 js=1.4693e-17 n=1.0791 rs=900 ik=2080 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
-+ ibv=0.00106 eg=1.17 xti=3.0 tref=30
-.model pwell_dnwell_edge d level=3 tlevc=1 cj={3.743e-16*sw_func_pw_dnw_cj} mj=0.23357 pb=0.5348
-+ cta=0.0008 tpb=0.001675 js=7.41e-18 n=1.0791 rs=900 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
-+ ibv=0.00106 eg=1.17 xti=3.0 tref=30
-.model dnwell_psub d level=3 tlevc=1 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348 cta=0.0016157
-+ tpb=0.0025003 js=6.1049e-17 n=1.0791 rs=900 ik=2080 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
-+ ibv=0.00106 eg=1.17 xti=1.0 tref=30
-.model dnwell_psub_edge d level=3 tlevc=1 cj={8.1664e-16*sw_func_dnw_sub_cj} mj=0.20024 pb=0.5348
-+ cta=0.0008 tpb=0.001675 js=8.1115e-16 n=1.0791 rs=900 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
-+ ibv=0.00106 eg=1.17 xti=1.0 tref=30
+.subckt trsw_throw ANT RF GS GSC GH GHC VDDH VSS BS1 BS2 BS3 BS4 DNWS BH1 BH2 BH3 BH4 DNWH
 
 * series stack, ANT side first
 * 1.25 mm sits near the loss minimum at ss_1v62_85. wider devices add more junction capacitance
@@ -61,23 +42,11 @@ XRBS1 BS1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBS2 BS2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBS3 BS3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBS4 BS4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
-* p-well 113 x 15.5 um per device
-DPWS1 BS1 DNWS pwell_dnwell area=1752
-DPWS1E BS1 DNWS pwell_dnwell_edge area=257
-DPWS2 BS2 DNWS pwell_dnwell area=1752
-DPWS2E BS2 DNWS pwell_dnwell_edge area=257
-DPWS3 BS3 DNWS pwell_dnwell area=1752
-DPWS3E BS3 DNWS pwell_dnwell_edge area=257
-DPWS4 BS4 DNWS pwell_dnwell area=1752
-DPWS4E BS4 DNWS pwell_dnwell_edge area=257
 
 * series deep n-well
 * biased through a resistor so that its substrate junction stays in series with the p-wells.
 * tied hard to VDDH, the loss rises by more than 1 dB
 XRDNWS VDDH DNWS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
-* 119 x 77 um around the four p-wells
-DSUBS VSS DNWS dnwell_psub area=9163
-DSUBSE VSS DNWS dnwell_psub_edge area=392
 
 * shunt stack, RF side first
 * 360 um each keeps isolation above 30 dB at a small cost in loss while off
@@ -111,21 +80,9 @@ XRBH1 BH1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBH2 BH2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBH3 BH3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 XRBH4 BH4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
-* p-well 42.6 x 13 um per device
-DPWH1 BH1 DNWH pwell_dnwell area=554
-DPWH1E BH1 DNWH pwell_dnwell_edge area=111
-DPWH2 BH2 DNWH pwell_dnwell area=554
-DPWH2E BH2 DNWH pwell_dnwell_edge area=111
-DPWH3 BH3 DNWH pwell_dnwell area=554
-DPWH3E BH3 DNWH pwell_dnwell_edge area=111
-DPWH4 BH4 DNWH pwell_dnwell area=554
-DPWH4E BH4 DNWH pwell_dnwell_edge area=111
 
 * shunt deep n-well
 XRDNWH VDDH DNWH VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
-* 48.6 x 67 um around the four p-wells
-DSUBH VSS DNWH dnwell_psub area=3256
-DSUBHE VSS DNWH dnwell_psub_edge area=231
 
 * estimated wire loads
 * port straps run the length of a stack

@@ -6,7 +6,7 @@ import pytest
 
 import benchfiles
 
-from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, MeasureError, available_dbm, compression_figures, dbm,
+from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, STACK_NODES, MeasureError, available_dbm, compression_figures, dbm,
                            delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
                            nearest_level, read_compression)
 
@@ -70,7 +70,7 @@ def sweep_table(levels=LEVELS_DBM):
 
     # every stack idle, wells high
     for bypass, common in BYPASSES.items():
-        for name in ("x0", "x1", "x2", "gb1", "gb2", "gb3", "bb1", "bb2", "bb3", "bbv"):
+        for name in STACK_NODES:
             table[f"xcore.{bypass}.{name}"] = np.zeros_like(t)
         table[f"xcore.{bypass}.dnwb"] = np.full_like(t, WELL_DEPTH_V)
         table[f"xcore.{common}"] = np.zeros_like(t)
@@ -81,13 +81,13 @@ def sweep_table(levels=LEVELS_DBM):
         table["xcore.xbyhrx.bb2"] = np.where(stress, 0.45 + 0.1 * np.sin(phase), 0.0)
         table["xcore.xbystx.bbv"] = np.where(stress, 0.3, 0.0)
         table["xcore.xbystx.dnwb"] = np.where(stress, 0.1, WELL_DEPTH_V)
-        table["xcore.xbyhtx.x0"] = np.where(stress, 1.0 + np.sin(phase), 0.0)
-        table["xcore.xbysrx.gb3"] = np.where(stress, 4.5, 0.0)
+        table["xcore.xbyhtx.xdrawn.x0"] = np.where(stress, 1.0 + np.sin(phase), 0.0)
+        table["xcore.xbysrx.xdrawn.gb3"] = np.where(stress, 4.5, 0.0)
 
     # larger values on the last level only
     last = window(t, len(levels) - 1)
     table["xcore.xbyhrx.bb2"] = np.where(last, 0.8, table["xcore.xbyhrx.bb2"])
-    table["xcore.xbyhtx.x2"] = np.where(last, -3.0, 0.0)
+    table["xcore.xbyhtx.xdrawn.x2"] = np.where(last, -3.0, 0.0)
 
     for values in table.values():
         values.setflags(write=False)
@@ -283,8 +283,9 @@ def test_missing_column(tmp_path):
 
 def test_truncated_inside_a_row(tmp_path):
     path = write_table(tmp_path / "compression.txt", sweep_table())
-    text = path.read_text()
-    path.write_text(text[: len(text) // 2 + 41])
+    lines = path.read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    path.write_text("".join(lines[:middle]) + " ".join(lines[middle].split()[:3]) + "\n")
     with pytest.raises(MeasureError, match="fields"):
         read_compression(path)
 

@@ -1,6 +1,6 @@
 from .calibration import (CALIBRATION_COLUMNS, calibration_figures, calibration_margins, calibration_trials,
                           clock_edges, code_at, read_calibration)
-from .compression import (BYPASSES, COMPRESSION_COLUMNS, available_dbm, compression_figures, dbm,
+from .compression import (BYPASSES, COMPRESSION_COLUMNS, STACK_NODES, available_dbm, compression_figures, dbm,
                           delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
                           nearest_level, read_compression, stack_terminals)
 from .errors import MeasureError
@@ -46,6 +46,7 @@ __all__ = [
     "read_compression",
     "compression_figures",
     "BYPASSES",
+    "STACK_NODES",
     "COMPRESSION_COLUMNS",
     "code_at",
     "clock_edges",

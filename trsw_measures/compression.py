@@ -16,7 +16,7 @@ LEVEL_TOLERANCE_DB = 0.1
 
 # each bypass stack and the common gate node that it shorts
 BYPASSES = {"xbystx": "gsc_tx", "xbyhtx": "ghc_tx", "xbysrx": "gsc_rx", "xbyhrx": "ghc_rx"}
-STACK_NODES = ("x0", "x1", "x2", "gb1", "gb2", "gb3", "bb1", "bb2", "bb3", "bbv", "dnwb")
+STACK_NODES = ("xdrawn.x0", "xdrawn.x1", "xdrawn.x2", "xdrawn.gb1", "xdrawn.gb2", "xdrawn.gb3", "bb1", "bb2", "bb3", "bbv", "dnwb")
 
 
 def _columns():
@@ -95,9 +95,9 @@ def stack_terminals(table, bypass, keep):
 
     common = table[f"xcore.{BYPASSES[bypass]}"][keep]
     well = node("dnwb")
-    drains = [node("x0"), node("x1"), node("x2"), common]
-    sources = [node("x1"), node("x2"), common, common]
-    gates = [node("gb1"), node("gb2"), node("gb3"), well]
+    drains = [node("xdrawn.x0"), node("xdrawn.x1"), node("xdrawn.x2"), common]
+    sources = [node("xdrawn.x1"), node("xdrawn.x2"), common, common]
+    gates = [node("xdrawn.gb1"), node("xdrawn.gb2"), node("xdrawn.gb3"), well]
     bodies = [node("bb1"), node("bb2"), node("bb3"), node("bbv")]
     return drains, sources, gates, bodies, well
 
