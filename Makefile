@@ -1,11 +1,14 @@
 CONFIG := signoff/trswitch.toml
+CONFIGS := signoff/trsw_throw.toml signoff/trsw_bypass.toml $(CONFIG)
+LAYOUT_CELLS := trsw_bypass trsw_throw
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt_1v80_27
 PYTHON ?= python3
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv rtl typical cal test measures-test signoff pending layout extract model datasheet sweeps crossings clean
+.PHONY: all venv rtl typical cal test measures-test signoff pending layout netlists extract model datasheet sweeps crossings clean
 
 all: typical
 
@@ -34,17 +37,37 @@ cal: venv rtl
 measures-test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv rtl
-	signoff run $(CONFIG)
+# drawn cells, and the project's extraction of each: fingers merged, Magic's linear well
+# capacitance left to the junction leaves
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
+	$(MAGIC) layout/$*.tcl
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/extracted/merged/%.spice: build/layout/%.gds cells/%.spice tools/merge_extracted.py
+	mkdir -p build/extracted/merged
+	signoff extract signoff/$*.toml $* -D merged= --to build/extracted/magic
+	$(PYTHON_EXE) tools/merge_extracted.py build/extracted/magic/$*.spice build/layout/$*.gds $@
+
+netlists: layout build/extracted/merged/trsw_throw.spice
+
+extract: venv netlists
+	$(PYTHON_EXE) tools/strap_resistance.py build/layout/trsw_throw.gds
+	for corner in tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_85; do \
+	    signoff sim $(CONFIG) sparam --corner $$corner --samples 0 || exit 1; \
+	done
+
+signoff: venv rtl netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
 test: measures-test signoff pending
-	@$(VENV)/bin/python tools/bench_times.py build/signoff/trswitch/spec
+	@$(VENV)/bin/python tools/bench_times.py $(CONFIGS)
 
-layout extract model datasheet sweeps:
+model datasheet sweeps:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
@@ -52,9 +75,9 @@ clean:
 	rm -rf build
 
 CROSSINGS := ss_1v62_m40_vddh_high ff_1v62_85_low ss_res_low_m40 ff_res_high_85
-CROSSING_BENCHES := ls throw sparam bypass oneshot replica
+CROSSING_BENCHES := ls throw sparam bypass oneshot replica calibration
 
-crossings: venv
+crossings: venv rtl netlists
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
 	        signoff sim tools/crossings.toml $$bench --corner $$corner || true; \

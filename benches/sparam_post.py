@@ -4,12 +4,13 @@ import sys
 from trsw_measures import MeasureError, loss_db, read_touchstone, worst
 
 F0 = 2e9
+POINTS = 5
 ANTENNA = 1
 THROW = 2
 
 
 def loss(folder, name, to_port, from_port):
-    network = read_touchstone(os.path.join(folder, name))
+    network = read_touchstone(os.path.join(folder, name), POINTS)
     return loss_db(network, F0, to_port, from_port)
 
 

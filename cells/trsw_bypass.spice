@@ -47,10 +47,4 @@ XRDNWB VDDH DNWB VSS sky130_fd_pr__res_high_po W=0.35 L=500.81
 * costs insertion loss. 12 x 5 um is the largest that keeps the loss within budget at ss and 85 C
 XMVB B DNWB B BBV sky130_fd_pr__nfet_g5v0d10v5 W=12 L=5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XRBBV BBV EN VSS sky130_fd_pr__res_high_po W=0.35 L=199.74
-
-* estimated wire loads
-CWX0 X0 VSS 2f
-CWX1 X1 VSS 2f
-CWX2 X2 VSS 2f
-CWB B VSS 4f
 .ends

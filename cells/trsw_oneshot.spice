@@ -208,7 +208,7 @@ XMSD4 dac4 trig VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * in poly so that the width follows the replica's resistors
 * kept short so that the top threshold stays below 0.5 V, where the comparator's tail and the nfet
 * bit switches still have headroom at 1.62 V
-XRTH thresh VSS VSS sky130_fd_pr__res_high_po W=1.41 L=139
+XRTH thresh VSS VSS sky130_fd_pr__res_high_po W=1.41 L=120
 
 * charge current, four units
 XMPC0 chg pbias VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,20 +2,20 @@
 .subckt trsw_throw ANT RF GS GSC GH GHC VDDH VSS BS1 BS2 BS3 BS4 DNWS BH1 BH2 BH3 BH4 DNWH
 
 * series stack, ANT side first
-* 1.25 mm sits near the loss minimum at ss_1v62_85. wider devices add more junction capacitance
-* than they take off in on-resistance. each device is two halves in parallel, because the kit's
-* nfet_g5v0d10v5 bins stop at 1.01 mm
-XMS1A ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS1B ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS2A NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS2B NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS3A NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS3B NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS4A NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
-XMS4B NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=625 L=0.5 nf=50 ad=90.625 as=92.4375 pd=639.5 ps=652.29
+* 1.4 mm sits near the loss minimum of the drawn throw at ss_1v62_85. wider devices add about as
+* much junction and wiring capacitance as they take off in on-resistance. each device is two halves
+* in parallel, because the kit's nfet_g5v0d10v5 bins stop at 1.01 mm
+XMS1A ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS1B ANT GS1 NS1 BS1 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS2A NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS2B NS1 GS2 NS2 BS2 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS3A NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS3B NS2 GS3 NS3 BS3 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS4A NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
+XMS4B NS3 GS4 RF BS4 sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=101.5 as=103.3125 pd=716.24 ps=729.03
 
 * series gate network
-* 160k with the 9 pF of the stack gives 1.3 us with the bypass off
+* 160k with the 8.8 pF of the stack gives 1.4 us with the bypass off
 XRGCS GS GSC VSS sky130_fd_pr__res_high_po W=0.35 L=159.6
 * 2.5k keeps rg*cg near 6 ns, still 60 times the gate's reactance at 2 GHz
 XRGS1 GSC GS1 VSS sky130_fd_pr__res_high_po W=0.69 L=4.19
@@ -84,18 +84,4 @@ XRBH4 BH4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 * shunt deep n-well
 XRDNWH VDDH DNWH VSS sky130_fd_pr__res_high_po W=0.35 L=99.39
 
-* estimated wire loads
-* port straps run the length of a stack
-CWANT ANT VSS 20f
-CWRF RF VSS 20f
-* straps between stacked devices
-CWNS1 NS1 VSS 15f
-CWNS2 NS2 VSS 15f
-CWNS3 NS3 VSS 15f
-CWNH1 NH1 VSS 8f
-CWNH2 NH2 VSS 8f
-CWNH3 NH3 VSS 8f
-* gate trunks beside each stack
-CWGSC GSC VSS 10f
-CWGHC GHC VSS 6f
 .ends

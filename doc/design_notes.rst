@@ -71,11 +71,35 @@ Switching bench run time
 ------------------------
 
 The first switching bench took 15 minutes to reach 4 us and then stopped on a time step that was
-too small. Two causes were found. A transient step of 20 ps also sets the largest step, so the
-whole calibration ran at 20 ps (25,000 points in 0.5 us). The step is now 1 ns, and the RF
-windows get their short steps from the truncation error alone. Two reference copies of the switch
-core, which gave the settled amplitude, tripled the device count. The settled transfer now comes
-from two AC runs of the same circuit at the end of the deck, with CTRL held high and then low.
+too small. A transient step of 20 ps also set the largest step, so the whole calibration ran at
+20 ps. The step became 1 ns, and the rf windows got their short steps from the truncation error
+alone. The settled amplitude then came from a second copy of the core in the same deck, whose
+bypass was held on for 1.4 us after each of its own edges, because the co-simulated logic cannot
+be run again for an AC analysis after the transient. That bench still took 15m55s at tt_1v80_27
+on a clean machine, and ran into its 15-minute time-out on a loaded one.
+
+Three causes were found. The logic's bridges are XSPICE devices, and ngspice then cuts trtol from
+7 to 1 for the whole circuit, which roughly tripled the time points of the rf windows. The second
+core doubled the rf devices. The 5 us between the two edges, which the receive turn-on needs for a
+settled start, cost about 5,000 time points of the whole circuit. The bench is now a command
+(benches/switching_run.py) that runs five short decks at the corner it is given:
+
+* the whole switch with the logic (benches/switching.sp), with the option xtrtol=7, which keeps
+  the analog truncation error at the level of every other bench. It calibrates, turns the
+  transmit throw on with rf from 30 ns before the edge to 260 ns after it and again from 390 ns
+  to 410 ns, and 600 ns later switches back to receive, which is judged by its gates.
+* the core alone (benches/switching_reference.sp), for the settled amplitude of each state from
+  its operating point and for the copy whose bypass is held on through each edge.
+* the core with the one-shot at the settled code (benches/switching_edges.sp), three times: the
+  receive turn-on from a settled transmit state, and a second control edge at 80% of the pulse
+  into each throw.
+
+All decks use the same step control, because a 20 ps largest step reads the settled amplitude
+0.33% higher than the truncation error alone does (tt_1v80_27), and the turn-on time depends on
+the ratio of two runs. Against trtol at 1 and a 20 ps settled run, the option moved the turn-on
+time by 0.2 ns of 48.7 ns and the calibrated width by 0.08 ns (tt_1v80_27, both from the bench
+with the rf windows 5 us apart). With the drawn throw the whole bench took 6m52s at ss_1v62_85
+on a machine with five other simulations running.
 
 Well diodes of the kit
 ----------------------
@@ -219,3 +243,42 @@ time constant 23.6 to 28.0 ns, follower margin 4.2 at least) and the replica (de
 falls to 996 ns with ss transistors and low resistors at -40 C, against the 1 us that is asked at
 typical only. The one-shot's crossing runs picked up a version of the one-shot that was being
 changed at the time, so they do not count and stand in the pending list.
+
+Well junctions beside the drawn cells
+-------------------------------------
+
+The throw and the bypass stack carried their p-well and deep n-well junctions as plain diodes
+inside the subcircuit. The LVS of signoff accepts no diode that is not the kit's, and Magic
+extracts the wells as linear capacitors of 0.12 fF/um2 with no perimeter term, while the biased
+junctions are about 0.20 fF/um2 (p-well to deep n-well) and 0.03 fF/um2 (deep n-well to
+substrate) at VDDH. The deep n-well junction in series is what keeps the loss down, so Magic's
+value would cost loss that the silicon does not have. The drawn cells now bring their well nets
+out as ports, the junctions sit in the undrawn leaves trsw_pwell and trsw_dnwell beside each
+cell (wrapped in trsw_throw_with_wells and trsw_bypass_with_wells), and the project's extraction
+(tools/merge_extracted.py) merges each device's fingers and removes exactly Magic's linear well
+capacitance, so that each well is counted once and as a junction. One throw extracts to 12
+devices instead of 544. The bypass stack's extraction is refused by signoff, because its wells
+make 53% of Magic's capacitance and the rule asks that a project extraction keep at least half;
+the bypass is simulated on Magic's own netlist, which counts its wells twice, and the refusal
+stands in the pending list.
+
+Logic cells in the loop
+-----------------------
+
+The logic's outputs reached the one-shot, the replica and the output pins straight from ideal
+bridges with 100 ps edges. The top level now puts the kit's sky130_fd_sc_hd__buf_2 between each
+output bridge and its load, and sky130_fd_sc_hd__buf_1 ahead of each input bridge, all as
+transistors from the kit's SPICE. The one-shot, the start and strobe level shifters, the replica
+and the logic are grouped as trsw_calibrator, which the top level and the calibration bench both
+instantiate.
+
+Vertical NPN in the bypass and the throw
+----------------------------------------
+
+The bypass bodies forward-bias their source junctions for the length of each pulse, which drives
+the kit's vertical NPN (sky130_fd_pr__npn_05v5, n+ to p-well to deep n-well). In runs of the
+bypass and compression benches made for the review of the first circuit, with that device added
+to the bypass and the throw (scaled by area, its capacitances left to the existing
+diodes), the bypassed time constant at ss_1v62_85 moved from 28.488 to 28.491 ns, the bypass deep
+n-well dipped 0.29 V further and recovered within 2.6 us, and at 20 dBm the gain moved by under
+0.01 dB. The device is therefore left out of the schematic.

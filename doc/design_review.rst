@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the plan.
 Each finding below is a case that failed on the plan as first written, worked by hand from the
 kit's model parameters. The plan was changed as the fix column says and no limit was changed.
-A second reading of the plan added the cases S1 to S3. The last column names the bench or run
-that now covers each case, and says so plainly where that part is not built yet.
+A second reading of the plan added the cases S1 to S3. The first circuit, every block as
+transistors with the logic in the loop at all four corners on the schematic, was then read the
+same way, which gave the cases V1 to V14. The last column names the bench or run that now covers
+each case, and says so plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +51,7 @@ that now covers each case, and says so plainly where that part is not built yet.
      - VDDH pin on trsw_bypass, deep n-well biased through a large resistor, bodies biased from
        EN, and a well follower that carries the wells on the off throw's swing.
      - compression bench at ff_1v98_85 (rows bypass_junctions, bypass_wells and
-       bypass_gate_stress); LVS of the drawn bypass is not built yet
+       bypass_gate_stress); LVS of the drawn bypass (trsw_bypass configuration)
    * - R5
      - The level shifter pull-down was sized at the listed corners, but at ss, -40 C, VDD18 1.62 V
        and VDDH 3.63 V it must be 44% stronger.
@@ -84,7 +86,7 @@ that now covers each case, and says so plainly where that part is not built yet.
      - blocks the CI time aim
      - RF only after CAL_DONE and about 0.5 us around each edge, final amplitude from a settled
        copy in the same deck.
-     - switching bench time printed by CI; the extracted-throw run is not built yet
+     - switching bench with the drawn throw, its time printed by `make test` (finding V14)
    * - R10
      - A bypass series resistor ten times too large fails no gating row.
      - a planted fault would go uncaught
@@ -116,7 +118,8 @@ that now covers each case, and says so plainly where that part is not built yet.
        gates are near 1 V.
      - costs margin against the stretch row
      - A budget line for the off-going gates, switching edges at least 5 us apart.
-     - switching bench (offgoing_gate_at_90_v)
+     - switching bench (offgoing_gate_at_90_v): the transmit edge comes 4.8 us after power-up and
+       the receive edge starts from the settled operating point of the transmit state
    * - S1
      - The comparator holds its last decision while PULSE is low, so after HOLD_N rises the old
        decision can set VALID again before a long new pulse ends, and the logic reads the
@@ -131,8 +134,8 @@ that now covers each case, and says so plainly where that part is not built yet.
        got only the rest of it.
      - blocks switch_time in use
      - Every CTRL edge restarts the full width, also while PULSE is high.
-     - oneshot bench (row oneshot_retrigger); a switching case with a second edge late in the
-       first pulse is not built yet
+     - oneshot bench (row oneshot_retrigger); switching bench (row switch_time_retrigger, a second
+       edge at 80% of the calibrated pulse into each throw, finding V11)
    * - S3
      - Calibration started before IBIAS had settled gives a wrong code with no error.
      - wrong code in use

@@ -83,8 +83,8 @@ def calibration_table(offset=32.5e-9, tau=TAU, trials=SEARCH, code=SETTLED_CODE,
         shown = np.where(t > rise - 100e-9, trial, shown)
     shown = np.where(t > done - 5e-9, code, shown)
     table["pulse"] = pulse
-    table["start"] = start
-    table["xrep.rep"] = replica
+    table["xcal.start"] = start
+    table["xcal.xrep.rep"] = replica
     for index, name in enumerate(CODE_BITS):
         table[name] = VDD * ((shown >> (len(CODE_BITS) - 1 - index)) & 1).astype(float)
 
@@ -97,7 +97,7 @@ def calibration_table(offset=32.5e-9, tau=TAU, trials=SEARCH, code=SETTLED_CODE,
 
 def trial_list(table):
     time = table["time"]
-    return calibration_trials(time, table["pulse"], table["start"], table["xrep.rep"],
+    return calibration_trials(time, table["pulse"], table["xcal.start"], table["xcal.xrep.rep"],
                               [table[name] for name in CODE_BITS], VDD, VDDH, RELEASE, time[-1])
 
 
@@ -262,8 +262,8 @@ def test_no_settling_time_fails():
 
 
 def test_table_without_a_column_fails():
-    table = {name: values for name, values in calibration_table().items() if name != "xrep.rep"}
-    with pytest.raises(MeasureError, match="xrep.rep"):
+    table = {name: values for name, values in calibration_table().items() if name != "xcal.xrep.rep"}
+    with pytest.raises(MeasureError, match="xcal.xrep.rep"):
         calibration_figures(table)
 
 
@@ -275,9 +275,9 @@ def test_file_round_trip(tmp_path):
 
 
 def test_missing_column(tmp_path):
-    columns = [name for name in CALIBRATION_COLUMNS if name != "start"]
+    columns = [name for name in CALIBRATION_COLUMNS if name != "xcal.start"]
     path = write_table(tmp_path / "calibration.txt", calibration_table(), columns)
-    with pytest.raises(MeasureError, match="start"):
+    with pytest.raises(MeasureError, match="xcal.start"):
         read_calibration(path)
 
 

@@ -46,7 +46,7 @@ def test_table_too_few_rows():
 
 
 def test_touchstone():
-    network = read_touchstone(str(CASES / "two_port.s2p"))
+    network = read_touchstone(str(CASES / "two_port.s2p"), 5)
     assert network.s.shape == (5, 2, 2)
     assert np.abs(network.s[2, 1, 0]) == pytest.approx(0.870964)
     assert np.abs(network.s[2, 0, 1]) == pytest.approx(0.1)
@@ -54,10 +54,15 @@ def test_touchstone():
 
 def test_touchstone_missing():
     with pytest.raises(MeasureError, match="no such file"):
-        read_touchstone(str(CASES / "absent.s2p"))
+        read_touchstone(str(CASES / "absent.s2p"), 5)
 
 
-@pytest.mark.parametrize("name", ["two_port_truncated.s2p", "two_port_garbled.s2p"])
+@pytest.mark.parametrize("name", ["two_port_truncated.s2p", "two_port_garbled.s2p", "two_port_short.s2p"])
 def test_touchstone_damaged(name):
     with pytest.raises(MeasureError):
-        read_touchstone(str(CASES / name))
+        read_touchstone(str(CASES / name), 5)
+
+
+def test_touchstone_point_count():
+    with pytest.raises(MeasureError, match="4 frequency points, 5 expected"):
+        read_touchstone(str(CASES / "two_port_short.s2p"), 5)

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture
 def network():
-    return read_touchstone(str(CASES / "two_port.s2p"))
+    return read_touchstone(str(CASES / "two_port.s2p"), 5)
 
 
 def test_loss_at_a_point(network):

@@ -6,8 +6,10 @@ import pytest
 
 import benchfiles
 
-from trsw_measures import (CODE_BITS, SWITCHING_COLUMNS, MeasureError, calibration_cycles, crossing,
-                           read_switching, settled_bit, settled_code, switching_figures, value_at)
+from trsw_measures import (CODE_BITS, EDGE_COLUMNS, SWITCHING_COLUMNS, MeasureError, calibration_cycles,
+                           crossing, excess_loss_db, held_copy, period_mean, read_switching, retrigger_turn_on,
+                           settled_amplitude, settled_bit, settled_code, settled_turn_on, switching_figures,
+                           value_at)
 
 F0 = 2e9
 VDD = 1.8
@@ -22,6 +24,10 @@ ANT_DRIVE = 0.3
 GATE_TAU = 30e-9
 OFFGOING_TAU = 40e-9
 PULSE_WIDTH = 70e-9
+PULSE_DELAY = 3e-9
+GATE_RIPPLE = 0.05
+HELD_TAU = 25e-9
+HELD_TOP = 2.6
 
 
 def expected_turn_on(tau, final):
@@ -43,30 +49,27 @@ def rising_envelope(t, at, tau, final):
 
 
 @lru_cache(maxsize=None)
-def switching_table(tau_tx=30e-9, tau_rx=45e-9, code=13, cycles=28, period=CLOCK_PERIOD, cal_err=0,
-                    done_rises=True, inverted=False):
-    """A table as the switching bench writes it, with every answer known."""
+def switching_table(tau_tx=30e-9, code=13, cycles=28, period=CLOCK_PERIOD, cal_err=0, done_rises=True,
+                    inverted=False, receive_moves=True):
+    """A whole-switch table as the switching bench writes it, with every answer known."""
     first_clock = 37e-9
     clock_edges = first_clock + period * np.arange(int(12e-6 / period))
     after_release = clock_edges[clock_edges > RELEASE]
     done = after_release[cycles - 1] + 2e-9
     tx_edge = done + 600e-9
-    rx_edge = tx_edge + 1.5e-6
-    stop = rx_edge + 450e-9
+    rx_edge = tx_edge + 600e-9
+    stop = rx_edge + 520e-9
 
     # a coarse grid, and a fine, slightly uneven one wherever the rf runs
     rng = np.random.default_rng(11)
-    pieces = [np.arange(0.0, stop, 1e-9)]
-    for edge in (tx_edge, rx_edge):
-        steps = rng.uniform(0.5, 1.5, int(510e-9 * F0 * 16))
-        pieces.append(edge - 110e-9 + np.cumsum(steps) * 510e-9 / steps.sum())
-    t = np.unique(np.concatenate(pieces + [[stop]]))
+    steps = rng.uniform(0.5, 1.5, int(440e-9 * F0 * 16))
+    pieces = [np.arange(0.0, stop, 1e-9), tx_edge - 30e-9 + np.cumsum(steps) * 440e-9 / steps.sum(), [stop]]
+    t = np.unique(np.concatenate(pieces))
     t = t[np.concatenate([[True], np.diff(t) > 1e-13])]
 
     table = {"time": t}
     phase = 2.0 * np.pi * F0 * t
-    in_tx = (t > tx_edge - 110e-9) & (t < tx_edge + 400e-9)
-    in_rx = (t > rx_edge - 110e-9) & (t < rx_edge + 400e-9)
+    in_tx = (t > tx_edge - 30e-9) & (t < tx_edge + 410e-9)
 
     # clock, reset, calibration outputs
     clock = np.zeros_like(t)
@@ -87,20 +90,15 @@ def switching_table(tau_tx=30e-9, tau_rx=45e-9, code=13, cycles=28, period=CLOCK
     control = step(t, tx_edge, 0.0, VDD) - step(t, rx_edge, 0.0, VDD)
     table["ctrl"] = VDD - control if inverted else control
 
-    # rf at both windows, the reference core settled in each state
+    # rf at the transmit edge only
     tx_envelope = rising_envelope(t, tx_edge, tau_tx, FINAL_TX)
-    rx_envelope = rising_envelope(t, rx_edge, tau_rx, FINAL_RX)
-    table["ant"] = (in_tx * tx_envelope * np.sin(phase + 0.3)
-                    + in_rx * ANT_DRIVE * np.sin(phase - 0.2))
-    table["refant"] = (in_tx * FINAL_TX * np.sin(phase + 0.3)
-                       + in_rx * ANT_DRIVE * np.sin(phase - 0.2))
-    table["rx"] = in_tx * 0.004 * np.sin(phase + 1.0) + in_rx * rx_envelope * np.sin(phase + 0.7)
-    table["refrx"] = in_tx * 0.004 * np.sin(phase + 1.0) + in_rx * FINAL_RX * np.sin(phase + 0.7)
+    table["ant"] = in_tx * tx_envelope * np.sin(phase + 0.3)
+    table["rx"] = in_tx * 0.004 * np.sin(phase + 1.0)
 
     # bypass pulses: two trials, then one at each edge
     pulse = np.zeros_like(t)
     for start, width in [(RELEASE + 450e-9, 300e-9), (RELEASE + 1.5e-6, 150e-9),
-                         (tx_edge + 3e-9, PULSE_WIDTH), (rx_edge + 3e-9, PULSE_WIDTH)]:
+                         (tx_edge + PULSE_DELAY, PULSE_WIDTH), (rx_edge + PULSE_DELAY, PULSE_WIDTH)]:
         pulse += step(t, start, 0.0, VDD) - step(t, start + width, 0.0, VDD)
     table["xdut.pulse"] = pulse
 
@@ -109,13 +107,115 @@ def switching_table(tau_tx=30e-9, tau_rx=45e-9, code=13, cycles=28, period=CLOCK
     since_rx = np.maximum(t - rx_edge, 0.0)
     rising = VDDH * (1.0 - np.exp(-since_tx / GATE_TAU))
     falling = VDDH * np.exp(-since_tx / OFFGOING_TAU)
-    table["xdut.xcore.gsc_tx"] = np.where(t < rx_edge, rising, VDDH * np.exp(-since_rx / GATE_TAU))
-    table["xdut.xcore.gsc_rx"] = np.where(t < rx_edge, falling,
-                                          VDDH * (1.0 - np.exp(-since_rx / GATE_TAU)))
+    ripple = GATE_RIPPLE * np.sin(phase + 0.4) * in_tx
+    back = VDDH * (1.0 - np.exp(-since_rx / GATE_TAU)) if receive_moves else np.zeros_like(t)
+    table["xdut.xcore.gsc_tx"] = np.where(t < rx_edge, rising, VDDH * np.exp(-since_rx / GATE_TAU)) + ripple
+    table["xdut.xcore.gsc_rx"] = np.where(t < rx_edge, falling, back) + ripple
     table["level18"] = np.full_like(t, VDD)
     for values in table.values():
         values.setflags(write=False)
     return table
+
+
+RECEIVE_EDGE = 40e-9
+
+
+@lru_cache(maxsize=None)
+def receive_table(tau_rx=45e-9):
+    """A run of the core and the one-shot from a settled transmit state: control falls at 40 ns."""
+    t = np.linspace(0.0, 460e-9, int(460e-9 * F0 * 40) + 1)
+    phase = 2.0 * np.pi * F0 * t
+    since = np.maximum(t - RECEIVE_EDGE, 0.0)
+    table = {"time": t, "ctrl": VDD - step(t, RECEIVE_EDGE, 0.0, VDD)}
+    table["pulse"] = (step(t, RECEIVE_EDGE + PULSE_DELAY, 0.0, VDD)
+                      - step(t, RECEIVE_EDGE + PULSE_DELAY + PULSE_WIDTH, 0.0, VDD))
+    table["rx"] = rising_envelope(t, RECEIVE_EDGE, tau_rx, FINAL_RX) * np.sin(phase + 0.7)
+    table["ant"] = ANT_DRIVE * np.sin(phase - 0.2)
+    table["xcore.gsc_rx"] = VDDH * (1.0 - np.exp(-since / GATE_TAU)) + GATE_RIPPLE * np.sin(phase + 0.4)
+    table["xcore.gsc_tx"] = VDDH * np.exp(-since / OFFGOING_TAU) + GATE_RIPPLE * np.sin(phase + 0.4)
+    for values in table.values():
+        values.setflags(write=False)
+    return table
+
+
+HELD_EDGE = 20e-9
+
+
+def held_table(edge="rise"):
+    """A held-bypass run: the control edge at 20 ns and the gate rising towards HELD_TOP."""
+    t = np.linspace(0.0, 360e-9, 1441)
+    control = step(t, HELD_EDGE, 0.0, VDD)
+    since = np.maximum(t - HELD_EDGE, 0.0)
+    return {"time": t, "ctrl": control if edge == "rise" else VDD - control,
+            "gate": HELD_TOP * (1.0 - np.exp(-since / HELD_TAU))}
+
+
+def held_level_at(delay):
+    return HELD_TOP * (1.0 - math.exp(-delay / HELD_TAU))
+
+
+def held_rise90():
+    return -HELD_TAU * math.log(1.0 - 0.9 * (1.0 - math.exp(-300e-9 / HELD_TAU)))
+
+
+def settled_table(final, phase=0.3):
+    t = np.linspace(0.0, 40e-9, 8001)
+    return {"time": t, "node": final * np.sin(2.0 * np.pi * F0 * t + phase) + 0.01}
+
+
+@lru_cache(maxsize=None)
+def reference():
+    return {
+        "final_tx": FINAL_TX,
+        "final_rx": FINAL_RX,
+        "held_tx": held_copy(held_table("rise"), "gate", VDD / 2, "rise"),
+        "held_rx": held_copy(held_table("fall"), "gate", VDD / 2, "fall"),
+    }
+
+
+RETRIGGER_FIRST = 40e-9
+RETRIGGER_DELAY = 56e-9
+RETRIGGER_OFF_TAU = 20e-9
+
+
+def retrigger_table(final, tau_on, first_edge="rise", column="rx", off_tau=RETRIGGER_OFF_TAU, stop=400e-9):
+    """A retrigger run: the throw on, turned off at the first edge and on again at the second."""
+    t = np.linspace(0.0, stop, int(stop * F0 * 40) + 1)
+    first = step(t, RETRIGGER_FIRST, 0.0, VDD)
+    second = step(t, RETRIGGER_FIRST + RETRIGGER_DELAY, 0.0, VDD)
+    control = first - second if first_edge == "rise" else VDD - first + second
+    t2 = RETRIGGER_FIRST + RETRIGGER_DELAY
+    dropped = final * math.exp(-RETRIGGER_DELAY / off_tau)
+    envelope = np.where(t < RETRIGGER_FIRST, final,
+                        np.where(t < t2, final * np.exp(-(t - RETRIGGER_FIRST) / off_tau),
+                                 final - (final - dropped) * np.exp(-(t - t2) / tau_on)))
+    table = {"time": t, "ctrl": control, "pulse": np.zeros_like(t), "ant": np.zeros_like(t),
+             "rx": np.zeros_like(t), "xcore.gsc_tx": np.zeros_like(t), "xcore.gsc_rx": np.zeros_like(t)}
+    table[column] = envelope * np.sin(2.0 * np.pi * F0 * t + 0.5)
+    return table
+
+
+def expected_retrigger(final, tau_on, off_tau=RETRIGGER_OFF_TAU):
+    dropped = final * math.exp(-RETRIGGER_DELAY / off_tau)
+    return tau_on * math.log((final - dropped) / (0.1 * final))
+
+
+def write_run(folder, tau_on_rx=30e-9, tau_on_tx=50e-9):
+    """Every table that the switching post script reads."""
+    write_table(folder / "switching.txt", switching_table())
+    benchfiles.write_table(folder / "receive.txt", receive_table(), ["time", *EDGE_COLUMNS], digits=10)
+    for name, final in (("settled_tx.txt", FINAL_TX), ("settled_rx.txt", FINAL_RX)):
+        table = settled_table(final)
+        column = "ant" if name == "settled_tx.txt" else "rx"
+        benchfiles.write_table(folder / name, {"time": table["time"], column: table["node"]}, ["time", column],
+                               digits=10)
+    for name, edge, column in (("held_tx.txt", "rise", "xcore.gsc_tx"), ("held_rx.txt", "fall", "xcore.gsc_rx")):
+        table = held_table(edge)
+        benchfiles.write_table(folder / name, {"time": table["time"], "ctrl": table["ctrl"], column: table["gate"]},
+                               ["time", "ctrl", column], digits=10)
+    for name, table in (("retrigger_rx.txt", retrigger_table(FINAL_RX, tau_on_rx, "rise", "rx")),
+                        ("retrigger_tx.txt", retrigger_table(FINAL_TX, tau_on_tx, "fall", "ant"))):
+        benchfiles.write_table(folder / name, table, ["time", *EDGE_COLUMNS], digits=10)
 
 
 def edges(table):
@@ -135,7 +235,7 @@ def run_post(folder):
 
 def test_known_figures():
     table = switching_table()
-    figures = switching_figures(table, F0, CLOCK_PERIOD)
+    figures = switching_figures(table, receive_table(), reference(), F0, CLOCK_PERIOD)
     tx_edge, _ = edges(table)
     ton_tx = expected_turn_on(30e-9, FINAL_TX)
     ton_rx = expected_turn_on(45e-9, FINAL_RX)
@@ -148,11 +248,25 @@ def test_known_figures():
     assert figures["ton_rx"] == pytest.approx(ton_rx, rel=0.01)
     assert figures["ton"] == figures["ton_rx"]
 
-    pulse_end = tx_edge + 3e-9 + PULSE_WIDTH
+    pulse_end = tx_edge + PULSE_DELAY + PULSE_WIDTH
     assert figures["gate_at_pulse_end"] == pytest.approx(
         VDDH * (1.0 - math.exp(-(pulse_end - tx_edge) / GATE_TAU)), abs=2e-3)
     assert figures["offgoing_gate_at_90"] == pytest.approx(
-        VDDH * math.exp(-figures["ton_tx"] / OFFGOING_TAU), abs=2e-3)
+        max(VDDH * math.exp(-ton_tx / OFFGOING_TAU), VDDH * math.exp(-ton_rx / OFFGOING_TAU)), abs=3e-3)
+
+    # against the copy whose bypass stays on, at the same time after its edge
+    after = PULSE_DELAY + PULSE_WIDTH
+    gate = VDDH * (1.0 - math.exp(-after / GATE_TAU))
+    assert figures["width"] == pytest.approx(PULSE_WIDTH, abs=0.05e-9)
+    assert figures["gate_ratio"] == pytest.approx(gate / held_level_at(after), rel=2e-3)
+    assert figures["width_over_rise_min"] == pytest.approx(PULSE_WIDTH / held_rise90(), rel=2e-3)
+    assert figures["width_over_rise_max"] == pytest.approx(PULSE_WIDTH / held_rise90(), rel=2e-3)
+    assert figures["width_spare"] == pytest.approx(PULSE_WIDTH - held_rise90(), abs=0.2e-9)
+
+    # loss above the settled loss, the slower rx edge the worse
+    for index, delay in enumerate([100e-9, 400e-9]):
+        amplitude = LEAK + (FINAL_RX - LEAK) * (1.0 - math.exp(-delay / 45e-9))
+        assert figures["excess_loss"][index] == pytest.approx(20.0 * math.log10(FINAL_RX / amplitude), abs=2e-3)
 
 
 def test_cycles_match_the_clock_edges():
@@ -174,7 +288,7 @@ def test_cycles_follow_the_clock_period():
     time = slow["time"]
     assert calibration_cycles(time, slow["rst_n"], slow["cal_done"], VDD / 2, 2 * CLOCK_PERIOD)[1] == 28
     assert calibration_cycles(time, slow["rst_n"], slow["cal_done"], VDD / 2, CLOCK_PERIOD)[1] == 56
-    assert switching_figures(slow, F0, 2 * CLOCK_PERIOD)["cycles"] == 28
+    assert switching_figures(slow, receive_table(), reference(), F0, 2 * CLOCK_PERIOD)["cycles"] == 28
 
 
 @pytest.mark.parametrize("code", [13, 1, 6, 22, 31, 0])
@@ -206,7 +320,7 @@ def test_code_read_only_after_the_given_time():
 
 @pytest.mark.parametrize("tau_tx, tau_rx", [(30e-9, 45e-9), (45e-9, 30e-9)])
 def test_worst_throw_in_both_orders(tau_tx, tau_rx):
-    figures = switching_figures(switching_table(tau_tx=tau_tx, tau_rx=tau_rx), F0, CLOCK_PERIOD)
+    figures = switching_figures(switching_table(tau_tx=tau_tx), receive_table(tau_rx), reference(), F0, CLOCK_PERIOD)
     assert figures["ton_tx"] == pytest.approx(expected_turn_on(tau_tx, FINAL_TX), rel=0.01)
     assert figures["ton_rx"] == pytest.approx(expected_turn_on(tau_rx, FINAL_RX), rel=0.01)
     assert figures["ton"] == max(figures["ton_tx"], figures["ton_rx"])
@@ -217,25 +331,25 @@ def test_worst_throw_in_both_orders(tau_tx, tau_rx):
 # wrong edges and failed calibration
 
 def test_control_of_the_wrong_polarity_fails():
-    with pytest.raises(MeasureError, match="90%"):
-        switching_figures(switching_table(inverted=True), F0, CLOCK_PERIOD)
+    with pytest.raises(MeasureError, match="tx edge"):
+        switching_figures(switching_table(inverted=True), receive_table(), reference(), F0, CLOCK_PERIOD)
 
 
 def test_calibration_error_is_reported():
-    figures = switching_figures(switching_table(cal_err=1), F0, CLOCK_PERIOD)
+    figures = switching_figures(switching_table(cal_err=1), receive_table(), reference(), F0, CLOCK_PERIOD)
     assert figures["cal_err"] == 1
     assert figures["works"] == 0
 
 
 def test_table_without_a_column_fails():
-    table = {name: values for name, values in switching_table().items() if name != "refant"}
-    with pytest.raises(MeasureError, match="refant"):
-        switching_figures(table, F0, CLOCK_PERIOD)
+    table = {name: values for name, values in switching_table().items() if name != "xdut.pulse"}
+    with pytest.raises(MeasureError, match="xdut.pulse"):
+        switching_figures(table, receive_table(), reference(), F0, CLOCK_PERIOD)
 
 
 def test_cal_done_never_rising_fails():
     with pytest.raises(MeasureError, match="cal_done"):
-        switching_figures(switching_table(done_rises=False), F0, CLOCK_PERIOD)
+        switching_figures(switching_table(done_rises=False), receive_table(), reference(), F0, CLOCK_PERIOD)
 
 
 def test_reads_past_the_record_fail():
@@ -252,13 +366,13 @@ def test_reads_past_the_record_fail():
 
 def test_file_round_trip(tmp_path):
     table = read_switching(write_table(tmp_path / "switching.txt", switching_table()))
-    assert switching_figures(table, F0, CLOCK_PERIOD)["code"] == 13
+    assert switching_figures(table, receive_table(), reference(), F0, CLOCK_PERIOD)["code"] == 13
 
 
 def test_missing_column(tmp_path):
-    columns = [name for name in SWITCHING_COLUMNS if name != "refrx"]
+    columns = [name for name in SWITCHING_COLUMNS if name != "rx"]
     path = write_table(tmp_path / "switching.txt", switching_table(), columns)
-    with pytest.raises(MeasureError, match="refrx"):
+    with pytest.raises(MeasureError, match="rx"):
         read_switching(path)
 
 
@@ -270,13 +384,21 @@ def test_truncated_inside_a_row(tmp_path):
         read_switching(path)
 
 
-def test_record_ending_before_the_second_edge(tmp_path):
+def test_record_ending_before_the_receive_check(tmp_path):
     table = switching_table()
     _, rx_edge = edges(table)
-    rows = int(np.searchsorted(table["time"], rx_edge - 50e-9))
+    rows = int(np.searchsorted(table["time"], rx_edge + 300e-9))
     path = write_table(tmp_path / "switching.txt", table, rows=rows)
-    with pytest.raises(MeasureError, match="rx edge"):
-        switching_figures(read_switching(path), F0, CLOCK_PERIOD)
+    with pytest.raises(MeasureError, match="gsc_rx|outside"):
+        switching_figures(read_switching(path), receive_table(), reference(), F0, CLOCK_PERIOD)
+
+
+def test_receive_that_does_not_move_fails_works():
+    figures = switching_figures(switching_table(receive_moves=False), receive_table(), reference(), F0,
+                                CLOCK_PERIOD)
+    assert figures["receive_switched"] == 0
+    assert figures["works"] == 0
+    assert switching_figures(switching_table(), receive_table(), reference(), F0, CLOCK_PERIOD)["works"] == 1
 
 
 def test_garbled_value(tmp_path):
@@ -290,28 +412,109 @@ def test_garbled_value(tmp_path):
 
 # the bench's post script
 
-def test_post_script_figures(tmp_path):
-    write_table(tmp_path / "switching.txt", switching_table())
+@pytest.mark.parametrize("tau_on_rx, tau_on_tx", [(30e-9, 50e-9), (50e-9, 30e-9)])
+def test_post_script_figures(tmp_path, tau_on_rx, tau_on_tx):
+    write_run(tmp_path, tau_on_rx, tau_on_tx)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["cycles", "code", "cal_err", "ton_tx_ns", "ton_rx_ns", "ton_ns",
-                     "gate_at_pulse_end_v", "offgoing_gate_at_90_v", "works"]
+    assert names == ["cycles", "code", "cal_err", "width_ns", "ton_tx_ns", "ton_rx_ns", "ton_ns",
+                     "gate_at_pulse_end_v", "gate_ratio", "width_over_rise_min", "width_over_rise_max",
+                     "width_spare_ns", "offgoing_gate_at_90_v", "excess_loss_100ns_db", "excess_loss_400ns_db",
+                     "retrigger_delay_ns", "ton_retrigger_rx_ns", "ton_retrigger_tx_ns", "ton_retrigger_ns",
+                     "receive_switched", "works"]
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert values["cycles"] == 28
     assert values["code"] == 13
     assert values["ton_tx_ns"] == pytest.approx(expected_turn_on(30e-9, FINAL_TX) * 1e9, rel=0.01)
     assert values["ton_ns"] == pytest.approx(expected_turn_on(45e-9, FINAL_RX) * 1e9, rel=0.01)
+    assert values["retrigger_delay_ns"] == pytest.approx(RETRIGGER_DELAY * 1e9, abs=0.01)
+    rx = expected_retrigger(FINAL_RX, tau_on_rx) * 1e9
+    tx = expected_retrigger(FINAL_TX, tau_on_tx) * 1e9
+    assert values["ton_retrigger_rx_ns"] == pytest.approx(rx, rel=0.01)
+    assert values["ton_retrigger_tx_ns"] == pytest.approx(tx, rel=0.01)
+    assert values["ton_retrigger_ns"] == pytest.approx(max(rx, tx), rel=0.01)
     assert values["works"] == 1
 
 
+@pytest.mark.parametrize("name", ["switching.txt", "receive.txt", "settled_rx.txt", "held_tx.txt",
+                                  "retrigger_tx.txt"])
 @pytest.mark.parametrize("damage", ["missing", "truncated"])
-def test_post_script_fails_clearly(tmp_path, damage):
-    if damage == "truncated":
-        benchfiles.damage(write_table(tmp_path / "switching.txt", switching_table()), damage)
+def test_post_script_fails_clearly(tmp_path, name, damage):
+    write_run(tmp_path)
+    if damage == "missing":
+        (tmp_path / name).unlink()
+    else:
+        benchfiles.damage(tmp_path / name, damage)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("switching: ")
-    assert "switching.txt" in result.stderr
+    assert name in result.stderr
+
+
+# the copies and runs beside the whole switch
+
+def test_settled_amplitude():
+    table = settled_table(0.283)
+    assert settled_amplitude({"time": table["time"], "ant": table["node"]}, "ant", F0) == pytest.approx(0.283, rel=1e-4)
+    assert settled_amplitude({"time": table["time"], "ant": 2 * table["node"]}, "ant", F0) == pytest.approx(0.566, rel=1e-4)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_held_copy(edge):
+    held = held_copy(held_table(edge), "gate", VDD / 2, edge)
+    assert held["edge"] == pytest.approx(HELD_EDGE, abs=1e-12)
+    assert held["rise90"] == pytest.approx(held_rise90(), rel=1e-3)
+
+
+def test_held_copy_of_the_wrong_edge_fails():
+    with pytest.raises(MeasureError, match="held ctrl"):
+        held_copy(held_table("rise"), "gate", VDD / 2, "fall")
+
+
+def test_period_mean_removes_the_ripple():
+    t = np.linspace(0.0, 20e-9, 20001)
+    v = 1.5 + 0.2 * t / 20e-9 + 0.3 * np.sin(2.0 * np.pi * F0 * t + 1.1)
+    assert period_mean(t, v, F0, 10e-9) == pytest.approx(1.6, abs=1e-4)
+    assert period_mean(t, v, F0, 5e-9) == pytest.approx(1.55, abs=1e-4)
+
+
+def test_excess_loss():
+    t = np.linspace(0.0, 20e-9, 20001)
+    rf = 0.25 * np.sin(2.0 * np.pi * F0 * t)
+    assert excess_loss_db(t, rf, F0, 0.5, 10e-9) == pytest.approx(6.0206, abs=1e-3)
+    assert excess_loss_db(t, 2 * rf, F0, 0.25, 10e-9) == pytest.approx(-6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau_on", [20e-9, 60e-9])
+def test_retrigger_turn_on(tau_on):
+    delay, ton = retrigger_turn_on(retrigger_table(FINAL_RX, tau_on), "rx", FINAL_RX, F0, VDD / 2, "rise")
+    assert delay == pytest.approx(RETRIGGER_DELAY, abs=1e-11)
+    assert ton == pytest.approx(expected_retrigger(FINAL_RX, tau_on), rel=0.01)
+
+
+def test_retrigger_of_a_throw_that_never_dropped_is_zero():
+    table = retrigger_table(FINAL_RX, 30e-9, off_tau=10e-6)
+    assert retrigger_turn_on(table, "rx", FINAL_RX, F0, VDD / 2, "rise")[1] == 0.0
+
+
+def test_retrigger_that_never_turns_on_fails():
+    table = retrigger_table(FINAL_RX, 2e-6)
+    with pytest.raises(MeasureError, match="below 90%"):
+        retrigger_turn_on(table, "rx", FINAL_RX, F0, VDD / 2, "rise")
+
+
+def test_retrigger_with_the_edges_swapped_fails():
+    table = retrigger_table(FINAL_TX, 30e-9, "fall", "ant")
+    with pytest.raises(MeasureError, match="first edge|second edge"):
+        retrigger_turn_on(table, "ant", FINAL_TX, F0, VDD / 2, "rise")
+
+
+def test_settled_turn_on_against_the_first_crossing():
+    table = retrigger_table(FINAL_RX, 40e-9)
+    second = RETRIGGER_FIRST + RETRIGGER_DELAY
+    ton = settled_turn_on(table["time"], table["ctrl"], table["rx"], FINAL_RX, F0, VDD / 2, "fall", 0.0)
+    assert ton == pytest.approx(expected_retrigger(FINAL_RX, 40e-9), rel=0.01)
+    assert ton + second > second

@@ -6,9 +6,11 @@ from .compression import (BYPASSES, COMPRESSION_COLUMNS, STACK_NODES, available_
 from .errors import MeasureError
 from .files import read_table, read_touchstone
 from .rf import input_p1db, loss_db
-from .spectra import envelope, harmonic_dbc, tone_amplitude
-from .switching import (CODE_BITS, SWITCHING_COLUMNS, calibration_cycles, edge_turn_on, read_switching,
-                        settled_bit, settled_code, switching_figures, value_at)
+from .spectra import envelope, harmonic_dbc, tone_amplitude, whole_period_mean
+from .switching import (CODE_BITS, EDGE_COLUMNS, SWITCHING_COLUMNS, calibration_cycles, edge_figures,
+                        edge_turn_on, excess_loss_db, held_copy, period_mean, read_edges, read_held,
+                        read_settled, read_switching, receive_switched, retrigger_turn_on, settled_amplitude,
+                        settled_bit, settled_code, settled_turn_on, switching_figures, value_at)
 from .waveforms import crossing, high_time, settling_time, turn_on_time, worst
 
 __all__ = [
@@ -18,6 +20,7 @@ __all__ = [
     "loss_db",
     "input_p1db",
     "tone_amplitude",
+    "whole_period_mean",
     "harmonic_dbc",
     "envelope",
     "crossing",
@@ -30,6 +33,18 @@ __all__ = [
     "settled_code",
     "calibration_cycles",
     "edge_turn_on",
+    "edge_figures",
+    "excess_loss_db",
+    "held_copy",
+    "period_mean",
+    "read_edges",
+    "read_held",
+    "read_settled",
+    "receive_switched",
+    "retrigger_turn_on",
+    "settled_amplitude",
+    "settled_turn_on",
+    "EDGE_COLUMNS",
     "read_switching",
     "switching_figures",
     "CODE_BITS",

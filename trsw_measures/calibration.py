@@ -5,7 +5,7 @@ from .files import read_table
 from .switching import CODE_BITS, code_from_bits, value_at
 from .waveforms import crossing
 
-CALIBRATION_COLUMNS = ["clk", "rst_n", "pulse", "start", "xrep.rep", "cal_done", "cal_err", *CODE_BITS,
+CALIBRATION_COLUMNS = ["clk", "rst_n", "pulse", "xcal.start", "xcal.xrep.rep", "cal_done", "cal_err", *CODE_BITS,
                        "vdd18", "vddh"]
 
 SETTLE_FRACTION = 0.9
@@ -123,6 +123,6 @@ def calibration_figures(table):
     code = code_at(time, bits, vdd / 2, done + RESULT_DELAY)
     error = int(value_at(time, table["cal_err"], done + RESULT_DELAY) > vdd / 2)
 
-    trials = calibration_trials(time, table["pulse"], table["start"], table["xrep.rep"], bits, vdd, vddh,
+    trials = calibration_trials(time, table["pulse"], table["xcal.start"], table["xcal.xrep.rep"], bits, vdd, vddh,
                                 released, done)
     return {"cycles": cycles, "code": code, "cal_err": error, **calibration_margins(trials, code)}

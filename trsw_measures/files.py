@@ -62,8 +62,8 @@ def read_table(path, columns, min_rows=2):
 _OPTION = re.compile(r"^\s*#")
 
 
-def read_touchstone(path):
-    """Read a version 1 Touchstone file after checking that every record is whole."""
+def read_touchstone(path, points):
+    """Read a version 1 Touchstone file of this many frequency points, each record whole."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -94,6 +94,8 @@ def read_touchstone(path):
             f"{path}: {len(values)} numbers do not make whole records of {record}"
         )
     frequencies = np.array(values[::record])
+    if len(frequencies) != points:
+        raise MeasureError(f"{path}: {len(frequencies)} frequency points, {points} expected")
     if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0.0):
         raise MeasureError(f"{path}: frequencies are too few or not increasing")
 

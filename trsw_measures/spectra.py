@@ -33,6 +33,12 @@ def tone_amplitude(t, v, freq_hz, t_start, t_stop):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
+def whole_period_mean(t, v, freq_hz, t_start, t_stop):
+    """Mean of v over the whole periods at freq_hz that fit from t_start on."""
+    _, samples, _ = _whole_periods(t, v, freq_hz, t_start, t_stop, SAMPLES_PER_PERIOD)
+    return float(samples.mean())
+
+
 def harmonic_dbc(t, v, f0_hz, n, t_start, t_stop):
     """Level of the n-th harmonic against the fundamental, by FFT over whole periods."""
     if int(n) != n or n < 1:
