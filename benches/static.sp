@@ -29,6 +29,10 @@ XDUT ant tx rx ctrl clk rst_n ibias cal_done code4 code3 code2 code1 code0 cal_e
 
 .control
 set num_threads=1
+* the logic's bridges make ngspice cut trtol to 1 for the whole circuit; xtrtol keeps the analog
+* truncation error at the level of the other benches
+option xtrtol=7
+option klu
 save cal_done vdd18#branch vddh#branch
 tran 2n 15u 0 2n
 let done_at = -1

@@ -282,3 +282,52 @@ to the bypass and the throw (scaled by area, its capacitances left to the existi
 diodes), the bypassed time constant at ss_1v62_85 moved from 28.488 to 28.491 ns, the bypass deep
 n-well dipped 0.29 V further and recovered within 2.6 us, and at 20 dBm the gain moved by under
 0.01 dB. The device is therefore left out of the schematic.
+
+Loss of the drawn throw
+-----------------------
+
+The first drawn throw lost 1.741 dB at ss_1v62_85 against 1.408 dB on the schematic (sparam bench,
+drawn throw on the project's extraction). Metal 2 ran the full length of every source and drain
+stripe under stacked metal 3 to 5 plates of the other net, which put 287 to 307 fF between drain
+and source of each series device and raised the off throw's capacitance at ANT. The straps were
+not the cause (0.23 ohm). The attempts, each at ss_1v62_85 on the drawn throw:
+
+#. Metal 2 only under each stripe's own plate: 1.690 dB (1.590 dB once the schematic had lost its
+   estimated wire loads and the junction leaves had the drawn areas), isolation 27.2 dB.
+#. The drain-source resistors and the swing-sharing capacitors beside each stack, tied to the
+   plates by short metal 4 stubs, and the ports without tracks and risers: 1.480 dB. Loss is most
+   sensitive to capacitance from a common gate node to ground (about 2 mdB/fF, because that
+   current runs through the gate resistors), so the gate, p-well and deep n-well resistors were
+   then moved beside the nodes they feed: 1.464 dB.
+#. The smallest p-well and deep n-well margins that pass DRC (0.6 um and 1.1 um): 1.444 dB.
+
+The kit's transistor generator leaves about 1.16 fF between each pair of adjacent stripes, which
+no strap change removes. The series devices are now 1.4 mm (two 700 um halves) instead of
+1.25 mm, because the drawn wiring moved the loss optimum: 1.422 dB at ss_1v62_85 with isolation
+26.8 dB. A smaller shunt stack (270 um) saved only 0.007 dB for 1.4 dB of isolation and was not
+kept. The series gate capacitance rose by 11.9%, so the replica and the one-shot were rescaled
+in the same change.
+
+Drawing the bypass stack
+------------------------
+
+Resistor and device drops on the same metal 4 shorted nets, so the resistors drop on metal 2. The
+kit's guard-ring procedure drew a tap too narrow for the hvi width rule, so the cells draw their
+own tap rings. Via 1 pads of 0.3 um broke the enclosure rule and are 0.4 um.
+
+Replica of the built network
+----------------------------
+
+The replica was a copy of the first gate network, so its settling time at ss_1v62_85 (94.6 ns)
+was 1.4 times what the bypassed network needed. It now copies the built network at eight times
+its resistance: the control level shifter's output stage, shared by the series gates of one
+throw and the shunt gates of the other, each through its series resistor and gate resistors. A
+copy of the follower stacks would stop the replica short of 90% of VDDH, so long-channel pfets
+stand in for them, because the follower's current falls with temperature and process like a
+channel's while the poly resistors barely move. The series gates are scaled down to keep the
+total near the real gates' rise, and the replica's settling time is 1.08 to 1.14 times the real
+gates' rise to 90% of a held-on copy's level over the four corners (replica bench, schematic).
+The one-shot's range follows: width(0) about 28 to 30 ns and width(31) 138 to 164 ns. At
+ff_1v98_85 the held-value comparison of the rescaled replica decides 0.775 ns early (replica
+bench), far outside the 0.08 ns budget; the cause is not yet found and the row stands in the
+pending list.

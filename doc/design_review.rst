@@ -142,3 +142,107 @@ each case, and says so plainly where that part is not built yet.
      - RST_N may rise only after both supplies and IBIAS have settled; the datasheet and the port
        table say so.
      - the rule of use under the port table in the README (no bench)
+   * - V1
+     - The replica was still scaled from the first gate network, so its settling time at
+       ss_1v62_85 (94.6 ns) was 1.4 times what the bypassed network needs, and it did not show
+       the follower's slow top.
+     - calibration aims at the wrong network
+     - The replica copies the built network at eight times its resistance: the control level
+       shifter's driver shared by the series gates of one throw and the shunt gates of the other,
+       each through its series resistor, with long-channel pfets in place of the followers. Its
+       comparison stays at 90% of VDDH.
+     - replica bench (row replica_tracking, the replica's settling time over the real gates'
+       rise to 90% of a held-on copy's level); switching bench (rows gate_tracking,
+       width_over_rise_low and width_over_rise_high, and width_spare_ns printed beside them)
+   * - V2
+     - The mismatch rows ran at typical only, and one sample at ss_1v62_85 gave a shortfall of
+       -0.24 ns.
+     - fails cal_shortfall at a slow corner
+     - Not finished: the decision error over samples at both slow corners has no row yet, and
+       the nominal decision error of the rescaled replica misses at ff_1v98_85.
+     - replica bench (row decision_error); both stand in the pending list
+   * - V3
+     - The replica bench drove PULSE and PULSE_B from ideal complementary sources.
+     - the decision-error budget is not covered
+     - The replica bench drives the replica from trsw_oneshot through the start and strobe level
+       shifters, as in the top level, and searches the width through the bias current.
+     - replica bench (row decision_error)
+   * - V4
+     - The stack bench read the off devices at 2 us, before the off common gate nodes settled,
+       and took the threshold at the average p-well voltage.
+     - off_stack_threshold may pass while the device conducts
+     - Not finished: benches that start from settled node voltages, with drift rows, are under
+       way.
+     - stack bench (row off_stack_threshold, still on the 2 us hold); the settled bench stands in
+       the pending list
+   * - V5
+     - The compression bench held each level for 20 ns, so P1dB and the 20 dBm stress rows were
+       transient figures.
+     - P1dB judged unsettled
+     - Not finished, as for V4.
+     - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress, still on
+       the 20 ns staircase); the settled bench stands in the pending list
+   * - V6
+     - The schematic left 0.092 dB of loss margin, and the straps of a drawn throw were estimated
+       at 1.5 to 3 ohm.
+     - insertion_loss likely fails once drawn
+     - Stacked metal 3 to 5 plates over each stack, bias resistors beside the nodes they feed,
+       the smallest well margins that pass DRC, and series devices of 1.4 mm instead of 1.25 mm.
+       The drawn series path's straps and vias come to 0.211 ohm.
+     - sparam bench on the drawn throw at every corner (row insertion_loss); `make extract`
+       prints strap_ohm
+   * - V7
+     - The well junctions were plain diode elements inside the drawn cells, which LVS cannot
+       match, while Magic extracts the wells as linear capacitors.
+     - the extracted throw could lose or double its well junctions
+     - The well nets are ports of the drawn cells, the junctions sit in the undrawn leaves
+       trsw_pwell and trsw_dnwell, and the project's extraction of the throw removes exactly
+       Magic's linear well capacitance. signoff refuses that extraction for the bypass stack,
+       which runs on Magic's netlist and counts its wells twice.
+     - LVS of trsw_throw and trsw_bypass; the pending row trsw_bypass_extraction
+   * - V8
+     - The logic's outputs reached the analog blocks through ideal bridges with 100 ps edges.
+     - an ideal source stands between the IP's blocks
+     - The kit's sky130_fd_sc_hd__buf_2 drives every logic output and sky130_fd_sc_hd__buf_1
+       receives every logic input, as transistors from the kit's SPICE.
+     - switching and calibration benches (trsw_calibrator in the top level)
+   * - V9
+     - After CAL_DONE every CTRL edge still raised START, and VDDH drove the replica through its
+       reset device for the whole pulse.
+     - wasted energy at every edge
+     - START is gated off while HOLD_N holds the replica.
+     - static bench (edge_charge_pc printed); its row stands in the pending list
+   * - V10
+     - The S-parameter post script had no test, a Touchstone file cut at a record boundary was
+       accepted, the crossings left out the calibration bench, and a design note was stale.
+     - figures unproven
+     - Tests of the post script with unequal values in both orders, the point count checked on
+       read, the calibration bench and the logic build in `make crossings`, the note rewritten.
+     - the measures' tests; `make crossings`
+   * - V11
+     - No switching run had a second CTRL edge late in the first pulse.
+     - switch_time in use unproven
+     - A run of the core and the one-shot at the settled code with the second edge at 80% of
+       the pulse, into each throw.
+     - switching bench (row switch_time_retrigger)
+   * - V12
+     - The bypass bodies forward-bias their source junctions while the bypass is on, which drives
+       the kit's vertical NPN.
+     - closed, with the figures of the review's run
+     - None. The design notes record the run.
+     - the bypass bench, once, outside CI (the review's run)
+   * - V13
+     - The bypass follower stops a rising series gate near VDDH less a threshold, so the loss
+       stays above its settled value for hundreds of nanoseconds after each edge.
+     - no row fails
+     - The switching bench prints the loss above the settled loss 100 ns and 400 ns after each
+       edge. The datasheet and the model are not built yet.
+     - switching bench (excess_loss_100ns_db, excess_loss_400ns_db)
+   * - V14
+     - Magic extracts each finger as a device, which would make the switching bench far too slow
+       with the drawn throw.
+     - CI fails on time-outs once the layout keys are set
+     - The project's extraction merges each device's fingers (12 devices for one throw), and the
+       switching bench runs the whole switch once for one edge and the core alone from settled
+       states for the rest.
+     - the bench times that `make test` prints with the drawn cells in

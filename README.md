@@ -76,20 +76,25 @@ rises; an edge during calibration voids the trial in progress, which is then rep
 | --- | --- |
 | `make typical` | the whole switch and its calibration at tt_1v80_27, then S-parameters and compression: prints switching time, insertion loss, isolation and the second harmonic at 15 dBm |
 | `make cal CORNER=ss_1v62_m40` | the start-up calibration at one corner, with the settled code |
-| `make test` | the measures' tests, then `signoff run` on the configuration, then the pending list |
+| `make layout` | draws the throw and the bypass stack with their Magic Tcl scripts into `build/layout/` |
+| `make extract` | extracts both cells, makes the project's extraction of the throw, prints the series path's strap resistance and runs the S-parameter bench on the drawn throw at the four corners |
+| `make test` | the measures' tests, then `signoff run` on each configuration (the throw, the bypass stack, then the whole macro), then the pending list and each bench's run time |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
-| `make layout extract`, `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
+| `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
-scipy and scikit-rf, and the logic compiled by Icarus Verilog). ngspice, Icarus Verilog and
-`signoff` come with the machine.
+scipy and scikit-rf, the logic compiled by Icarus Verilog, and the drawn cells with their
+extraction). ngspice, Icarus Verilog, Magic, Netgen, KLayout (with its Python module at
+`$PYTHON_EXE`) and `signoff` come with the machine.
 
 ## Sign-off
 
 `signoff` is the sign-off tool that this project needs; it is not part of the project. `signoff
 run signoff/trswitch.toml` runs every bench at the corners of the locked rows, over mismatch
-samples where a row asks for them, plus the planted faults. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are
+samples where a row asks for them, plus the planted faults. `signoff/trsw_throw.toml` and
+`signoff/trsw_bypass.toml` check each drawn cell (DRC, LVS, extraction and one row on the cell
+alone) with its own planted fault. Each run ends with its verdict, the whole macro's last, and
+only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are
 not built yet, stand in `signoff/pending` with their figures and reasons, which gives `SIGNOFF
 OPEN`.
 
@@ -97,10 +102,12 @@ OPEN`.
 
 | folder | holds |
 | --- | --- |
-| `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them |
+| `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them and puts the well junctions beside each drawn cell |
+| `layout/` | the Magic Tcl scripts that draw the throw and the bypass stack |
 | `rtl/` | the calibration logic in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts and the logic's command benches |
+| `benches/` | ngspice decks, their post scripts, the switching bench's runner and the logic's command benches |
 | `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression and calibration benches |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report and the crossings configuration |
+| `doc/` | the design review table, the design notes and pictures of the drawn cells |
