@@ -27,28 +27,37 @@ scaled replica of the bypassed gate network, and then stops its clock.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the benches of
-`signoff run signoff/trswitch.toml` on 2026-12-20 at the four corners of the locked rows, and
-gives the worst corner. Each row names its bench.
+The figures below come from `signoff run` and `signoff sim` of the benches in `signoff/`, run by
+the project on 2026-12-21, and give the worst of the four corners of the locked rows. The throw
+and the bypass stack are drawn: the throw is simulated on the project's extraction (fingers
+merged, Magic's linear well capacitance left to the junction leaves) and the bypass stack on
+Magic's own netlist, which counts its wells twice. The extraction is capacitance only, so the
+drawn series path's straps and vias (0.211 ohm, about 0.016 dB, from `make extract`) are not in
+the extracted loss. Every other block is its schematic. Each row names its bench.
 
-| figure | limit | result | worst at | bench |
-| --- | --- | --- | --- | --- |
-| whole circuit calibrates and switches | works | works at every corner | | switching |
-| turn-on time, control at 50% to envelope at 90% | <= 250 ns (stretch 150 ns) | 61.9 ns | ss_1v62_85 | switching |
-| insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.408 dB | ss_1v62_85 | sparam |
-| isolation at 2 GHz | >= 20 dB | 31.2 dB | ss_1v62_85 | sparam |
-| input 1 dB compression at 2 GHz | >= 20 dBm | 30.8 dBm | ff_1v98_85 | compression |
-| second harmonic at 15 dBm, at ANT | stretch <= -55 dBc (model) | -43.1 dBc on transistors | tt_1v80_27 | compression |
-| calibration cycles | <= 80 | 35 | ss_1v62_85 | calibration |
-| width at the settled code less settling time | >= 0 | 1.26 ns (0.68 ns over ten mismatch samples) | tt_1v80_27 | calibration |
-| settling time less width one code below | >= 0 | 2.16 ns (0.79 ns over ten mismatch samples) | ss_1v62_85 | calibration |
-| static current, both supplies, IBIAS counted | <= 20 uA | 3.0 uA | tt_1v80_27 | static |
-| model agreement | <= 15% | not built | | |
+| figure | limit | result | worst at | source | bench |
+| --- | --- | --- | --- | --- | --- |
+| whole circuit calibrates and switches | works | works at every corner | | extracted throw and bypass | switching |
+| turn-on time, control at 50% to envelope at 90% | <= 250 ns (stretch 150 ns) | 71.2 ns | ss_1v62_85 | extracted throw and bypass | switching |
+| turn-on after a second edge at 80% of the pulse | <= 250 ns | 51.4 ns | ss_1v62_85 | extracted throw and bypass | switching |
+| insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
+| isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
+| input 1 dB compression at 2 GHz | >= 20 dBm | 29.96 dBm, read from 20 ns levels | ff_1v98_85 | extracted throw and bypass | compression |
+| calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
+| width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
+| settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
+| static current, both supplies, IBIAS counted | <= 20 uA | 3.24 uA | tt_1v80_27 | schematic | static |
+| model agreement, second harmonic | <= 15%, stretch <= -55 dBc | not built | | | |
 
-The second harmonic row of the specification is a stretch goal judged on the model, which is not
-built. The transistor figure above is given for reference and misses that goal by about 12 dB. The
-calibration logic passes its own bench (209 cases, no failure, at most 76 cycles) and its reset
-test in Icarus. The rows that are still open, with their figures, are in `signoff/pending`.
+The loss stays above its settled value after each edge, because the bypass follower stops a
+rising series gate near VDDH less a threshold and the common gate resistor finishes the edge: 0.27
+to 0.37 dB above it 100 ns after the edge and 0.17 to 0.30 dB 400 ns after it over the corners
+(switching bench). P1dB and the 20 dBm stress figures are still read from a 20 ns staircase,
+before the slow bias nodes settle, and stand in the pending list with the other open items. The
+calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
+stack pass DRC, LVS and their own rows (throw on-resistance at most 8.14 ohm, bypassed time
+constant at most 32.0 ns with a throw's series gate network as load), and the planted gate
+contact on the wrong net is caught by LVS.
 
 ## Ports
 
