@@ -1,49 +1,8 @@
-replica settling against the gate network it copies, and decision error of the comparator
+replica settling against the gate network it copies
 .include $ROOT/cells/trsw_top.spice
+.include $ROOT/benches/replica_drive.inc
 
-.param ibias=2u
-.param b4=1 b3=1 b2=1 b1=1 b0=1
-.param tsecond=800n
-.param tend=10u
 .param edges=1
-
-VDD18 vdd18 0 {vdd}
-VDDH vddh 0 {vddh}
-IBIAS vdd18 ibias {ibias}
-
-* logic outputs through the kit's output cells, as in the top level
-* reference on at 10 ns, then one hold cycle after it has settled, as in the later trials; the
-* first fire starts the trial, and a second one at code 0 gives the bottom of the width law
-VHOLD hold_src 0 PWL(0 0 5n 0 5.2n {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd})
-VREF ref_src 0 PWL(0 0 10n 0 10.2n {vdd})
-VFIRE fire_src 0 PWL(0 0 350n 0 350.2n {vdd} 370n {vdd} 370.2n 0 {tsecond} 0 {tsecond+0.2n} {vdd}
-+ {tsecond+20n} {vdd} {tsecond+20.2n} 0)
-XOHOLD hold_src 0 0 vdd18 vdd18 hold_n sky130_fd_sc_hd__buf_2
-XOREF ref_src 0 0 vdd18 vdd18 ref_en sky130_fd_sc_hd__buf_2
-XOFIRE fire_src 0 0 vdd18 vdd18 fire sky130_fd_sc_hd__buf_2
-CWFIRE fire 0 5f
-CWHOLD hold_n 0 5f
-CWREF ref_en 0 5f
-VCODE4 code4 0 PWL(0 {vdd*b4} 790n {vdd*b4} 790.2n 0)
-VCODE3 code3 0 PWL(0 {vdd*b3} 790n {vdd*b3} 790.2n 0)
-VCODE2 code2 0 PWL(0 {vdd*b2} 790n {vdd*b2} 790.2n 0)
-VCODE1 code1 0 PWL(0 {vdd*b1} 790n {vdd*b1} 790.2n 0)
-VCODE0 code0 0 PWL(0 {vdd*b0} 790n {vdd*b0} 790.2n 0)
-RCTRLOS ctrl_os 0 1k
-
-* one-shot, start and strobe level shifters and replica, wired as in the top level
-XOS ctrl_os fire code4 code3 code2 code1 code0 ibias pulse pulse_b vdd18 0 trsw_oneshot
-XLSSTART pulse start startb vdd18 vddh 0 trsw_ls
-XLSSTROBE pulse_b strobe strobeb vdd18 vddh 0 trsw_ls
-XREP start strobe hold_n ref_en decide valid vddh vdd18 0 trsw_replica
-
-* the other loads of PULSE: the bypass level shifter with four bypass gate networks, and the
-* logic's input cells
-XLSBYP pulse en enb vdd18 vddh 0 trsw_ls
-CBYP en 0 200f
-XIPULSE pulse 0 0 vdd18 vdd18 pulse_l sky130_fd_sc_hd__buf_1
-XIDECIDE decide 0 0 vdd18 vdd18 decide_l sky130_fd_sc_hd__buf_1
-XIVALID valid 0 0 vdd18 vdd18 valid_l sky130_fd_sc_hd__buf_1
 
 * the gate network that the replica copies: a switch core with its bypass held on, and no rf
 * the transmit series gates rise at the first control edge, the receive ones at the second
@@ -54,17 +13,6 @@ RTX tx 0 50
 RRX rx 0 50
 XCORE ant tx rx ctrl vdd18 vdd18 vddh 0 trsw_core
 
-* time grid around the edges of the pulse
-* the edges of START and STROBE against those of PULSE decide the result, and a 0.5 ns step places
-* them tens of ps apart from where 0.1 ns steps do; breakpoints every 0.1 ns hold the step there
-VGRIDA grida 0 PULSE(0 1 350.5n 25p 25p 25p 0.1n 40)
-RGRIDA grida 0 1k
-VGRIDB gridb 0 PULSE(0 1 {tend-4n} 25p 25p 25p 0.1n 80)
-RGRIDB gridb 0 1k
-
-VHALF18 half18 0 {vdd/2}
-VHALFH halfh 0 {vddh/2}
-VNINETY ninety 0 {0.9*vddh}
 .control
 set num_threads=1
 save pulse start decide valid xrep.rep xrep.fire xrep.cmp_a xrep.cmp_b half18 halfh ninety ctrl
@@ -177,177 +125,6 @@ if rise_min le 0
   let good = 0
 end
 
-* the search runs at the code whose width at 2 uA lies nearest the settling time, and moves the
-* width smoothly with the bias current; every run measures its own width, and the turning point
-* lies between the longest width judged unsettled and the shortest judged settled
-let code = 16
-if good gt 0
-  let code = floor((settle - width0) / ((width31 - width0) / 31) + 0.5)
-end
-if code lt 0
-  let code = 0
-end
-if code gt 31
-  let code = 31
-end
-let bit4 = floor(code / 16)
-let bit3 = floor(code / 8) - 2 * bit4
-let bit2 = floor(code / 4) - 2 * floor(code / 8)
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit0 = code - 2 * floor(code / 2)
-alterparam b4 = $&bit4
-alterparam b3 = $&bit3
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
-alterparam tsecond = 10u
-alterparam edges = 0
-
-* pulse edges lie 0.92 ns after fire at 2 uA; the late grid starts 4 ns ahead of the end
-let fire_delay = 0.92e-9
-let bias = 2e-6
-let bias_low = 0.4e-6
-let bias_high = 8e-6
-let bias_last = 0
-let width_last = 0
-let slope = -8e-3
-let target = settle
-let reach = 0.1e-9
-let settled_width = 1
-let settled_bias = 0
-let settled_input = 0
-let unsettled_width = 0
-let unsettled_bias = 0
-let unsettled_input = 0
-let searched = 1
-let resolved = 0
-let iteration = 0
-let improved = 1
-while iteration < 12
-  if resolved eq 0
-    let end_guess = 350e-9 + fire_delay + target
-    alterparam ibias = $&bias
-    alterparam tend = $&end_guess
-    let stop = end_guess + 140e-9
-    reset
-    * a 2 ns step outside the grids moves the width and the held value together, so the decision
-    * against the settling time stays within 2 ps of a 0.5 ns step, at 80% of the run time
-    tran 0.05n $&stop 0 2n
-    let last = length(v(decide)) - 1
-    let decided = v(decide)[last]
-    let validated = v(valid)[last]
-    let width = -1
-    let fall = -1
-    let fired = -1
-    meas tran width trig v(pulse) val=$&const.level18 rise=1 td=340n targ v(pulse) val=$&const.level18 fall=1 td=340n
-    meas tran fall when v(pulse)=$&const.level18 fall=1 td=340n
-    meas tran fired when v(xrep.fire)=$&const.levelh rise=1 td=$&end_guess
-    let input = 0
-    if fired gt 0
-      let sample_at = fired - 1e-9
-      let input_a = 0
-      let input_b = 0
-      meas tran input_a find v(xrep.cmp_a) at=$&sample_at
-      meas tran input_b find v(xrep.cmp_b) at=$&sample_at
-      let input = input_a - input_b
-    end
-    set run = $curplot
-    setplot const
-    let decided = {$run}.decided
-    let validated = {$run}.validated
-    let width = {$run}.width
-    let fall = {$run}.fall
-    let input = {$run}.input
-    if validated lt level18
-      let searched = 0
-    end
-    if width le 0
-      let searched = 0
-    end
-
-    * only a run whose pulse ended inside the fine grid may bound the turning point
-    let inside = 0
-    if fall gt end_guess - 3.7e-9 & fall lt end_guess + 1.5e-9
-      let inside = 1
-    end
-    let improved = 0
-    if decided gt level18
-      if inside gt 0 & width lt settled_width
-        let settled_width = width
-        let settled_bias = bias
-        let settled_input = input
-        let improved = 1
-      end
-    else
-      if inside gt 0 & width gt unsettled_width
-        let unsettled_width = width
-        let unsettled_bias = bias
-        let unsettled_input = input
-        let improved = 1
-      end
-    end
-    * outside the grid the 2 ns step rounds the width, so only runs inside it set the slope
-    if inside gt 0
-      if bias_last gt 0
-        if abs(bias - bias_last) gt 1e-12 & abs(width - width_last) gt 1e-12
-          let slope = (width - width_last) / (bias - bias_last)
-        end
-      end
-      let bias_last = bias
-      let width_last = width
-    end
-
-    * next width: where the latch input crosses zero between the two sides once both are known,
-    * kept a quarter of the way in from either end, and halfway once they lie within 60 ps, where
-    * the latch's own offset decides; else past the settling time by a reach that doubles while
-    * the same side comes back
-    if settled_bias gt 0 & unsettled_bias gt 0
-      let span = settled_width - unsettled_width
-      if abs(span) lt 0.02e-9
-        let resolved = 1
-      end
-      let target = unsettled_width + span / 2
-      if settled_input gt unsettled_input & span gt 0.06e-9
-        let target = unsettled_width - span * unsettled_input / (settled_input - unsettled_input)
-      end
-      if target lt unsettled_width + span / 4
-        let target = unsettled_width + span / 4
-      end
-      if target gt settled_width - span / 4
-        let target = settled_width - span / 4
-      end
-      let bias = unsettled_bias + (settled_bias - unsettled_bias) * (target - unsettled_width) / span
-      * a run that missed the interval steers the next one from itself towards the far end
-      if improved eq 0 & inside gt 0
-        let target = unsettled_width + span / 2
-        if decided gt level18 & width gt settled_width
-          let bias = bias_last + (unsettled_bias - bias_last) * (width - target) / (width - unsettled_width)
-        end
-        if decided lt level18 & width lt unsettled_width
-          let bias = bias_last + (settled_bias - bias_last) * (target - width) / (settled_width - width)
-        end
-      end
-    else
-      if decided gt level18
-        let target = settle - reach
-      else
-        let target = settle + reach
-      end
-      if inside gt 0
-        let reach = reach * 2
-      end
-      let bias = bias + (target - width) / slope
-    end
-    if bias lt bias_low
-      let bias = bias_low
-    end
-    if bias gt bias_high
-      let bias = bias_high
-    end
-  end
-  let iteration = iteration + 1
-end
-
 if good gt 0
   let replica_settle_ns = settle * 1e9
   let replica_tau_ns = settle * 1e9 / 2.303
@@ -356,13 +133,6 @@ if good gt 0
   let width0_ns = width0 * 1e9
   let width31_ns = width31 * 1e9
   print replica_settle_ns replica_tau_ns rise90_ns track_ratio gate_level_tx gate_level_rx width0_ns width31_ns
-  if searched gt 0 & resolved gt 0
-    * pulse high time at the turning point minus the settling time
-    let decision_error_ns = ((settled_width + unsettled_width) / 2 - settle) * 1e9
-    let search_code = code
-    let search_bias_ua = (settled_bias + unsettled_bias) / 2 * 1e6
-    print decision_error_ns search_code search_bias_ua
-  end
 end
 .endc
 .end
