@@ -8,7 +8,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv rtl typical cal test measures-test signoff pending layout netlists extract model datasheet sweeps crossings clean
+.PHONY: all venv rtl flow typical cal test measures-test signoff pending layout netlists extract model datasheet sweeps crossings clean
 
 all: typical
 
@@ -25,6 +25,9 @@ build/rtl/trsw_cal.vvp: rtl/trsw_cal.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 rtl: build/rtl/trsw_cal.vvp
+
+flow: venv
+	bash flow/run.sh
 
 typical: venv rtl
 	signoff sim $(CONFIG) switching --corner tt_1v80_27

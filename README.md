@@ -79,11 +79,55 @@ should stay set, which gives a short code with CAL_ERR low. With VDD18 absent th
 rest with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE
 rises; an edge during calibration voids the trial in progress, which is then repeated.
 
+## Calibration logic flow
+
+`flow/run.sh` takes the calibration logic (`rtl/trsw_cal.sv`) through the stock
+OpenROAD-flow-scripts on sky130hd, from synthesis with read_slang to the routed and filled block in
+`build/flow/`, with the 10 MHz clock on `clk`. The block is 80 um square and holds 130 cells after
+synthesis. The clock gate is kept as written (a latch and an AND gate), and the clock tree builder
+gives the gated clock a tree of its own. The flow repairs timing at a slow and a fast corner, with
+sky130_fd_sc_hd's ss_100C_1v60 and ff_n40C_1v95 Liberty, and keeps a hold margin of 0.1 ns. Each
+tie cell (conb_1) is legalised with a free site on either side, because one placed against some
+cells breaks the npc.2 spacing rule.
+
+`flow/constraint.sdc` derates every cell and net delay by 5% (early 0.95, late 1.05). The five
+asynchronous inputs (rst_n, ctrl, decide, valid and pulse) each enter a two-register synchroniser or
+reset one, so their wire into the first stage is bounded to 10 ns and has no hold check. Outputs
+have 20 ns of the period.
+
+Once the flow has finished, the routed block (`6_final.odb`) is checked for routing DRC, with the
+detailed router's checker, and for antenna violations. It is then timed in one OpenROAD session for
+each corner, with that corner's Liberty alone, parasitics extracted afresh with the PDK's RC rules
+(max at the slow corner, min at the fast one) and the derate applied. The derate is read back at
+each corner as the ratio of derated to plain arrival on one register path, late and early, and the
+smallest is reported. The flow bench prints these figures, and `make flow` runs the same script.
+
+| figure | limit | result |
+| --- | --- | --- |
+| routing DRC and antenna violations | 0 | 0 |
+| setup slack, slow corner | >= 0 ns | 9.39 ns |
+| hold slack, slow corner | >= 0 ns | 0.199 ns |
+| setup slack, fast corner | >= 0 ns | 9.81 ns |
+| hold slack, fast corner | >= 0 ns | 0.080 ns |
+| derate the slack was timed with | >= 5% | 5.0% |
+
+The figures come from `signoff sim signoff/trswitch.toml flow`, run by the project on 2026-12-21,
+which took 3.6 minutes (310 s of CPU time) on two threads. The worst setup path is the 10 ns bound
+on an asynchronous input. Register paths have at least 27 ns of setup slack at the slow corner. The
+worst hold check is the removal check of the synchronised reset at the fast corner.
+
+![routed calibration logic, metal 1 to 5](doc/trsw_cal_flow.png)
+
+The picture shows metal 1 to metal 5 and their vias of the same run's block, drawn by
+`$PYTHON_EXE tools/flow_png.py build/flow/results/sky130hd/trsw_cal/base/6_final.gds
+doc/trsw_cal_flow.png`.
+
 ## Make targets
 
 | target | does |
 | --- | --- |
 | `make typical` | the whole switch and its calibration at tt_1v80_27, then S-parameters and compression: prints switching time, insertion loss, isolation and the second harmonic at 15 dBm |
+| `make flow` | the calibration logic through the OpenROAD flow on sky130hd into `build/flow/`: prints its violations, the slack at the slow and fast corners and the derate |
 | `make cal CORNER=ss_1v62_m40` | the start-up calibration at one corner, with the settled code |
 | `make layout` | draws the throw and the bypass stack with their Magic Tcl scripts into `build/layout/` |
 | `make extract` | extracts both cells, makes the project's extraction of the throw, prints the series path's strap resistance and runs the S-parameter bench on the drawn throw at the four corners |
@@ -94,7 +138,8 @@ rises; an edge during calibration voids the trial in progress, which is then rep
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
 scipy and scikit-rf, the logic compiled by Icarus Verilog, and the drawn cells with their
 extraction). ngspice, Icarus Verilog, Magic, Netgen, KLayout (with its Python module at
-`$PYTHON_EXE`) and `signoff` come with the machine.
+`$PYTHON_EXE`), OpenROAD, Yosys, OpenROAD-flow-scripts (at `$FLOW_HOME`) and `signoff` come with
+the machine.
 
 ## Sign-off
 
@@ -114,9 +159,10 @@ OPEN`.
 | `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them and puts the well junctions beside each drawn cell |
 | `layout/` | the Magic Tcl scripts that draw the throw and the bypass stack |
 | `rtl/` | the calibration logic in SystemVerilog |
+| `flow/` | the OpenROAD flow script for the calibration logic, its configuration and constraints, and its check and timing scripts |
 | `benches/` | ngspice decks, their post scripts, the switching bench's runner and the logic's command benches |
-| `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression and calibration benches |
+| `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression, calibration and flow benches |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report and the crossings configuration |
-| `doc/` | the design review table, the design notes and pictures of the drawn cells |
+| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures (the drawn cells and the routed logic), the bench time report and the crossings configuration |
+| `doc/` | the design review table, the design notes, and pictures of the drawn cells and the routed logic |
