@@ -114,7 +114,9 @@ smallest is reported. The flow bench prints these figures, and `make flow` runs 
 The figures come from `signoff sim signoff/trswitch.toml flow`, run by the project on 2026-12-21,
 which took 3.6 minutes (310 s of CPU time) on two threads. The worst setup path is the 10 ns bound
 on an asynchronous input. Register paths have at least 27 ns of setup slack at the slow corner. The
-worst hold check is the removal check of the synchronised reset at the fast corner.
+worst hold check is the removal check of the synchronised reset at the fast corner. The
+platform's KLayout DRC deck (`make drc` of OpenROAD-flow-scripts on the same build, outside the
+bench) found no fault in the routed GDS.
 
 ![routed calibration logic, metal 1 to 5](doc/trsw_cal_flow.png)
 
