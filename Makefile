@@ -78,7 +78,7 @@ clean:
 	rm -rf build
 
 CROSSINGS := ss_1v62_m40_vddh_high ff_1v62_85_low ss_res_low_m40 ff_res_high_85
-CROSSING_BENCHES := ls throw sparam bypass oneshot replica calibration
+CROSSING_BENCHES := ls throw sparam bypass oneshot replica decision calibration
 
 crossings: venv rtl netlists
 	@for bench in $(CROSSING_BENCHES); do \

@@ -22,9 +22,10 @@ def settled(folder, name, column):
     return named(name, settled_amplitude, table, column, F0)
 
 
-def held(folder, name, column, level, edge):
-    table = read_held(os.path.join(folder, name), column)
-    return named(name, held_copy, table, column, level, edge)
+def held(folder, name, column, level, edge, throw):
+    gates = [f"xcore.{throw}.xdrawn.gs{index}" for index in range(1, 5)]
+    table = read_held(os.path.join(folder, name), column, gates)
+    return named(name, held_copy, table, column, level, edge, gates)
 
 
 def retrigger(folder, name, column, final, level, first_edge):
@@ -37,8 +38,8 @@ def reference(folder, level):
     return {
         "final_tx": settled(folder, "settled_tx.txt", "ant"),
         "final_rx": settled(folder, "settled_rx.txt", "rx"),
-        "held_tx": held(folder, "held_tx.txt", "xcore.gsc_tx", level, "rise"),
-        "held_rx": held(folder, "held_rx.txt", "xcore.gsc_rx", level, "fall"),
+        "held_tx": held(folder, "held_tx.txt", "xcore.gsc_tx", level, "rise", "xthtx"),
+        "held_rx": held(folder, "held_rx.txt", "xcore.gsc_rx", level, "fall", "xthrx"),
     }
 
 

@@ -34,6 +34,8 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save ant rx ctrl xcore.gsc_tx xcore.gsc_rx
++ xcore.xthtx.xdrawn.gs1 xcore.xthtx.xdrawn.gs2 xcore.xthtx.xdrawn.gs3 xcore.xthtx.xdrawn.gs4
++ xcore.xthrx.xdrawn.gs1 xcore.xthrx.xdrawn.gs2 xcore.xthrx.xdrawn.gs3 xcore.xthrx.xdrawn.gs4
 
 * settled transmit state, from its operating point
 tran 1n 40n
@@ -54,11 +56,13 @@ alterparam bypass=1
 alterparam ctrl_to=1
 reset
 tran 0.2n 360n 0 0.5n
-wrdata held_tx.txt ctrl xcore.gsc_tx
+wrdata held_tx.txt ctrl xcore.gsc_tx xcore.xthtx.xdrawn.gs1 xcore.xthtx.xdrawn.gs2 xcore.xthtx.xdrawn.gs3
++ xcore.xthtx.xdrawn.gs4
 alterparam ctrl_from=1
 alterparam ctrl_to=0
 reset
 tran 0.2n 360n 0 0.5n
-wrdata held_rx.txt ctrl xcore.gsc_rx
+wrdata held_rx.txt ctrl xcore.gsc_rx xcore.xthrx.xdrawn.gs1 xcore.xthrx.xdrawn.gs2 xcore.xthrx.xdrawn.gs3
++ xcore.xthrx.xdrawn.gs4
 .endc
 .end

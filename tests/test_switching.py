@@ -211,8 +211,11 @@ def write_run(folder, tau_on_rx=30e-9, tau_on_tx=50e-9):
                                digits=10)
     for name, edge, column in (("held_tx.txt", "rise", "xcore.gsc_tx"), ("held_rx.txt", "fall", "xcore.gsc_rx")):
         table = held_table(edge)
-        benchfiles.write_table(folder / name, {"time": table["time"], "ctrl": table["ctrl"], column: table["gate"]},
-                               ["time", "ctrl", column], digits=10)
+        throw = "xthtx" if name == "held_tx.txt" else "xthrx"
+        gates = [f"xcore.{throw}.xdrawn.gs{index}" for index in range(1, 5)]
+        columns = {"time": table["time"], "ctrl": table["ctrl"], column: table["gate"],
+                   **{gate: table["gate"] for gate in gates}}
+        benchfiles.write_table(folder / name, columns, ["time", "ctrl", column, *gates], digits=10)
     for name, table in (("retrigger_rx.txt", retrigger_table(FINAL_RX, tau_on_rx, "rise", "rx")),
                         ("retrigger_tx.txt", retrigger_table(FINAL_TX, tau_on_tx, "fall", "ant"))):
         benchfiles.write_table(folder / name, table, ["time", *EDGE_COLUMNS], digits=10)
@@ -518,3 +521,32 @@ def test_settled_turn_on_against_the_first_crossing():
     ton = settled_turn_on(table["time"], table["ctrl"], table["rx"], FINAL_RX, F0, VDD / 2, "fall", 0.0)
     assert ton == pytest.approx(expected_retrigger(FINAL_RX, 40e-9), rel=0.01)
     assert ton + second > second
+
+
+def held_table_with_gates(lags):
+    """A held-bypass run whose device gates follow the common gate through their own RC."""
+    table = held_table("rise")
+    t = table["time"]
+    since = np.maximum(t - HELD_EDGE, 0.0)
+    for index, lag in enumerate(lags):
+        # a first-order gate behind a first-order common node
+        response = 1.0 - (HELD_TAU * np.exp(-since / HELD_TAU) - lag * np.exp(-since / lag)) / (HELD_TAU - lag)
+        table[f"gate{index}"] = HELD_TOP * response
+    return table
+
+
+@pytest.mark.parametrize("lags", [(2e-9, 8e-9), (8e-9, 2e-9)])
+def test_held_copy_times_the_slowest_device_gate(lags):
+    table = held_table_with_gates(lags)
+    held = held_copy(table, "gate", VDD / 2, "rise", ["gate0", "gate1"])
+    slow = held_copy({"time": table["time"], "ctrl": table["ctrl"], "gate": table["gate"],
+                      "slow": table[f"gate{lags.index(8e-9)}"]}, "gate", VDD / 2, "rise", ["slow"])
+    assert held["rise90"] == pytest.approx(slow["rise90"], rel=1e-9)
+    # behind an 8 ns gate RC the rise is longer than the common node's by tau ln(tau / (tau - 8 ns))
+    assert held["rise90"] - held_rise90() == pytest.approx(HELD_TAU * math.log(HELD_TAU / (HELD_TAU - 8e-9)),
+                                                           rel=1e-2)
+
+
+def test_held_copy_of_a_missing_gate_fails():
+    with pytest.raises(KeyError):
+        held_copy(held_table("rise"), "gate", VDD / 2, "rise", ["gate9"])

@@ -35,9 +35,9 @@ def read_settled(path, column):
     return read_table(path, [column], min_rows=100)
 
 
-def read_held(path, column):
-    """A held-bypass run's table: time, control and one common gate node."""
-    return read_table(path, ["ctrl", column], min_rows=100)
+def read_held(path, column, gates=()):
+    """A held-bypass run's table: time, control, one common gate node and the device gates behind it."""
+    return read_table(path, ["ctrl", column, *gates], min_rows=100)
 
 
 def read_edges(path):
@@ -166,16 +166,18 @@ def retrigger_turn_on(table, column, final, f0_hz, level, first_edge):
     return second - first, ton
 
 
-def held_copy(table, column, level, edge):
-    """A held-bypass run: its table and gate column, its edge time, and the gate's rise.
+def held_copy(table, column, level, edge, gates=()):
+    """A held-bypass run: its table and common gate column, its edge time, and the gates' rise.
 
-    The rise is the time from the control edge to 90% of the gate's level HELD_LEVEL_AFTER later.
+    The rise is the time from the control edge until the slowest device gate (the common gate
+    column itself where no gates are named) reaches 90% of the common gate's level
+    HELD_LEVEL_AFTER later. Each device gate lags its common gate by its own per-gate RC.
     """
     time = table["time"]
     start = _named("held ctrl", crossing, time, table["ctrl"], level, edge)
     final = _named(column, value_at, time, table[column], start + HELD_LEVEL_AFTER)
-    rise = _named(column, settling_time, time, table[column], start, final, 0.9)
-    return {"table": table, "column": column, "edge": start, "rise90": rise}
+    rises = [_named(gate, settling_time, time, table[gate], start, final, 0.9) for gate in (gates or [column])]
+    return {"table": table, "column": column, "edge": start, "rise90": max(rises)}
 
 
 def edge_figures(table, edge, after, columns, final, held, f0_hz, level):
