@@ -67,7 +67,16 @@ pending:
 test: measures-test signoff pending
 	@$(VENV)/bin/python tools/bench_times.py $(CONFIGS)
 
-model datasheet sweeps:
+# the model fitted at typical; its parameters are left in build/model for the datasheet
+MODEL_RUN := build/signoff/trswitch.sim.model/spec/model/tt_1v80_27
+
+model: venv netlists
+	signoff sim $(CONFIG) model --corner tt_1v80_27
+	mkdir -p build/model
+	cp $(MODEL_RUN)/model_params.json build/model/tt_1v80_27.json
+	cp $(MODEL_RUN)/model_card.spice build/model/tt_1v80_27.spice
+
+datasheet sweeps:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

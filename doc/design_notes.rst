@@ -331,3 +331,20 @@ The one-shot's range follows: width(0) about 28 to 30 ns and width(31) 138 to 16
 ff_1v98_85 the held-value comparison of the rescaled replica decides 0.775 ns early (replica
 bench), far outside the 0.08 ns budget; the cause is not yet found and the row stands in the
 pending list.
+
+Model time constants written as a voltage-dependent capacitance
+---------------------------------------------------------------
+
+The level shifter delays were first modelled as an RC whose capacitance changed with the edge's
+direction (ddt of a node voltage times a time constant that depends on it). Its charge is then not
+a function of the node voltage alone, and ngspice took 26 Newton iterations a point and some 48000
+points for 40 ns, so that 300 ns of the model ran past five minutes. The capacitance is now fixed
+and the resistance changes with the direction, which runs 2.5 us in about 4 s.
+
+Model level shifters as RC outputs
+----------------------------------
+
+With each level shifter output modelled as an RC whose 50% point lay at the measured delay, the
+drive's tail reached 0 V some 20 ns after the transistors' output does, and the model's turn-on was
+65.9 ns against the transistors' 55.3 ns (19%, model bench at tt_1v80_27). A lagged copy of the
+input now flips a sharp output when it crosses half way, as a latch does, and the error is 9.05%.

@@ -47,7 +47,8 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
 | static current, both supplies, IBIAS counted | <= 20 uA | 3.24 uA | tt_1v80_27 | schematic | static |
-| model agreement, second harmonic | <= 15%, stretch <= -55 dBc | not built | | | |
+| model turn-on against the transistors' | <= 15% | 9.05% | tt_1v80_27 | model, and extracted throw and bypass | model |
+| second harmonic at 15 dBm | stretch <= -55 dBc | -36.99 dBc, missed | tt_1v80_27 | model | model |
 
 The loss stays above its settled value after each edge, because the bypass follower stops a
 rising series gate near VDDH less a threshold and the common gate resistor finishes the edge: 0.27
@@ -58,6 +59,71 @@ calibration logic passes its own bench and its reset test in Icarus. The drawn t
 stack pass DRC, LVS and their own rows (throw on-resistance at most 8.14 ohm, bypassed time
 constant at most 32.0 ns with a throw's series gate network as load), and the planted gate
 contact on the wrong net is caught by LVS.
+
+## Model
+
+`model/trsw_spdt.va` is a continuous-time Verilog-A model of the switch and its calibration,
+compiled by OpenVAF and loaded by ngspice. Each throw is a series and a shunt channel conductance
+with the off capacitances across and beside it. A channel's conductance is k times its gate
+overdrive, smoothed over a width n below threshold and degraded by 1 + theta times the overdrive.
+The off series stack, the antenna side and the port side of each throw are charges whose
+capacitance is c0 + c1 v + c2 v^2, so the off stacks give the second harmonic. Each gate network
+is two RC states, the common node and the gates behind their per-gate resistors. The common
+resistor is always there, and while the one-shot is high the bypass adds a conductance whose ends
+are clipped at VDDH less the follower's threshold. A rising gate therefore stops near that level,
+and the common resistor finishes the edge after the pulse. The level shifters flip a sharp output
+when a lagged copy of their input crosses half way, at the delay of the output's direction. The
+one-shot is a ramp, emptied by the difference of two lagged copies of CTRL at every edge and then
+charged towards twice its threshold, so that it crosses the threshold one width later. The width
+is width0 plus the code times width_step, and the calibrated code is the smallest whose width
+exceeds the replica's settling time.
+
+The model bench fits every parameter at the corner it is given, from short runs of the blocks
+(schematic blocks, the drawn throw on its project extraction and the drawn bypass stack on
+Magic's netlist), and writes them to `model_params.json` in its run folder.
+
+| parameters | meaning | from |
+| --- | --- | --- |
+| series_k, series_vth, series_n, series_theta (and shunt_) | channel conductance against gate voltage | a throw's stack at 10 mV, gate at twelve levels from 0 V to VDDH (model_throw.sp) |
+| series_c0..2, ant_c0..2, port_c0..2 | capacitances against voltage at 2 GHz | an off throw and an on throw at offsets from -0.4 to 2.0 V (model_throw.sp) |
+| ls_rise, ls_fall | level shifter delay to a rising and a falling output | the core with its bypass held on (model_gates.sp) |
+| series_tau_common, shunt_tau_common | common gate resistor time constants | the core with its bypass held off, 63.2% of VDDH (model_gates.sp) |
+| series_tau_gate, shunt_tau_gate | per-gate time constants | a lone throw with its common nodes stepped through 50 ohm (model_gates.sp) |
+| series_tau_bypassed, shunt_tau_bypassed | bypassed time constants | the core's falling gates with the bypass held on, to 36.8% of VDDH (model_gates.sp) |
+| series_follower_vth, shunt_follower_vth | VDDH less the level where the follower stops | the core's rising gates 300 ns after the edge with the bypass held on (model_gates.sp) |
+| width0, width_step | one-shot width law | the one-shot at codes 0, 8, 16 and 24 (model_oneshot.sp) |
+| settle | replica settling time | the replica after a start edge (model_replica.sp) |
+
+The time constants and the follower threshold are fitted by solving the model's own gate network
+for the measured times and levels. The transistors' turn-on comes from the same bench's run of the
+core with the one-shot at the calibrated code (receive on from a settled transmit state), and the
+model's from the model at the same corner.
+
+The figures below come from the model bench at tt_1v80_27, from the model with parameters fitted
+to that corner's schematic and extracted blocks, beside the transistors of the same bench.
+
+| figure | value | limit |
+| --- | --- | --- |
+| turn-on, receive on (model) | 60.35 ns | |
+| turn-on, receive on (transistors, same bench) | 55.34 ns | |
+| model turn-on against the transistors' | 9.05% | <= 15% |
+| second harmonic at 15 dBm, 2 GHz (model) | -36.99 dBc | stretch <= -55 dBc |
+| bypassed series gate time constant (fitted) | 30.73 ns | <= 40 ns |
+| bypassed shunt gate time constant (fitted) | 24.98 ns | |
+| excess loss 100 ns after the edge, model and transistors | 0.180 dB and 0.266 dB | |
+| calibrated code, width and replica settling time | 10, 69.37 ns and 68.16 ns | |
+
+The model reads its loss as settled (within 0.1 dB) 746 ns after an edge. The transistors'
+run is too short to show it, but their excess loss is 0.27 to 0.37 dB 100 ns after the edge and 0.17
+to 0.30 dB 400 ns after it over the corners (switching bench), so the model settles its loss
+sooner than the transistors.
+
+The model's second harmonic misses the stretch goal. Its capacitance against voltage is taken with
+the wells held at 0 V by their bias resistors, whereas at 2 GHz they float, so it may not be the
+transistors' figure, and the compression bench reads -41.86 dBc from a 20 ns level of the
+transistors at tt_1v80_27. With the planted bypass resistor ten times too large, the model bench
+at tt_1v80_27 fits a bypassed time constant of 98.29 ns (model_bypassed_tau fails). The
+transistors then do not reach 90% within 250 ns of the edge, so the agreement is not printed.
 
 ## Ports
 
@@ -89,7 +155,8 @@ rises; an edge during calibration voids the trial in progress, which is then rep
 | `make extract` | extracts both cells, makes the project's extraction of the throw, prints the series path's strap resistance and runs the S-parameter bench on the drawn throw at the four corners |
 | `make test` | the measures' tests, then `signoff run` on each configuration (the throw, the bypass stack, then the whole macro), then the pending list and each bench's run time |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
-| `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
+| `make model` | the model bench at tt_1v80_27; the fitted parameters are left in `build/model/tt_1v80_27.json` (and as an ngspice model card in `build/model/tt_1v80_27.spice`) for the datasheet |
+| `make datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
 scipy and scikit-rf, the logic compiled by Icarus Verilog, and the drawn cells with their
@@ -114,8 +181,9 @@ OPEN`.
 | `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them and puts the well junctions beside each drawn cell |
 | `layout/` | the Magic Tcl scripts that draw the throw and the bypass stack |
 | `rtl/` | the calibration logic in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts, the switching bench's runner and the logic's command benches |
-| `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression and calibration benches |
+| `benches/` | ngspice decks, their post scripts, the switching and model benches' runners and the logic's command benches |
+| `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, the figures of the switching, compression and calibration benches, and the model's fits |
+| `model/` | the Verilog-A model |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report and the crossings configuration |
