@@ -121,7 +121,8 @@ sooner than the transistors.
 The model's second harmonic misses the stretch goal. Its capacitance against voltage is taken with
 the wells held at 0 V by their bias resistors, whereas at 2 GHz they float, so it may not be the
 transistors' figure, and the compression bench reads -41.86 dBc from a 20 ns level of the
-transistors at tt_1v80_27. With the planted bypass resistor ten times too large, the model bench
+transistors at tt_1v80_27. At ss_1v62_m40 the same bench gives a turn-on error of 1.38%, a
+second harmonic of -39.55 dBc and a bypassed time constant of 30.18 ns. With the planted bypass resistor ten times too large, the model bench
 at tt_1v80_27 fits a bypassed time constant of 98.29 ns (model_bypassed_tau fails). The
 transistors then do not reach 90% within 250 ns of the edge, so the agreement is not printed.
 
