@@ -328,9 +328,8 @@ channel's while the poly resistors barely move. The series gates are scaled down
 total near the real gates' rise, and the replica's settling time is 1.08 to 1.14 times the real
 gates' rise to 90% of a held-on copy's level over the four corners (replica bench, schematic).
 The one-shot's range follows: width(0) about 28 to 30 ns and width(31) 138 to 164 ns. At
-ff_1v98_85 the held-value comparison of the rescaled replica decides 0.775 ns early (replica
-bench), far outside the 0.08 ns budget; the cause is not yet found and the row stands in the
-pending list.
+ff_1v98_85 the held-value comparison of the rescaled replica seemed to decide 0.775 ns early
+(replica bench). The next entry gives the cause, which lay in the bench.
 
 Model time constants written as a voltage-dependent capacitance
 ---------------------------------------------------------------
@@ -348,3 +347,28 @@ With each level shifter output modelled as an RC whose 50% point lay at the meas
 drive's tail reached 0 V some 20 ns after the transistors' output does, and the model's turn-on was
 65.9 ns against the transistors' 55.3 ns (19%, model bench at tt_1v80_27). A lagged copy of the
 input now flips a sharp output when it crosses half way, as a latch does, and the error is 9.05%.
+
+Decision search at coarse time steps
+------------------------------------
+
+The replica bench searched for the comparator's turning point with a 2 ns largest step outside two
+fine grids around the pulse edges, and gave -0.775 ns at ff_1v98_85. A run of the replica alone
+with 0.05 ns steps showed the held replica 12 mV below the reference at the width that the search
+had called settled, and the latch input at -0.39 V, a clear unsettled decision. The stores between
+the preamplifier stages float while the replica charges, and with 2 ns steps their charge moved
+the latch input by half a volt. Breakpoints every 0.5 ns under a 2 ns largest step gave -0.783 ns,
+so only the largest step itself helps. The search now runs with a 0.5 ns largest step, in a bench
+of its own (decision) with the replica alone, because the switch core that the replica bench
+carries for its tracking figure tripled the cost of each trial. The decision error is now
++0.033 ns at ff_1v98_85 and +0.003 ns at ss_1v62_85, and 3 sigma over ten mismatch samples is
+0.053 ns at ss_1v62_85 (decision bench, schematic).
+
+Two copies of the held-on gates
+-------------------------------
+
+The switching bench timed the held-on copy's rise on the common gate node, while the replica bench
+timed the four series device gates behind their per-gate resistors. The device gates lag the
+common node by their own RC, so the switching bench's rise was about 17% shorter and the
+calibrated width looked 1.26 to 1.45 times the rise. Both benches now time the slowest device
+gate to 90% of the common gate's level 300 ns after the edge. At ss_1v62_m40, where the ratio was
+1.45, it is now 1.19 to 1.21 (switching bench, extracted throw and bypass).

@@ -158,15 +158,17 @@ each case, and says so plainly where that part is not built yet.
      - The mismatch rows ran at typical only, and one sample at ss_1v62_85 gave a shortfall of
        -0.24 ns.
      - fails cal_shortfall at a slow corner
-     - Not finished: the decision error over samples at both slow corners has no row yet, and
-       the nominal decision error of the rescaled replica misses at ff_1v98_85.
-     - replica bench (row decision_error); both stand in the pending list
+     - The decision search runs in its own bench of the replica alone with a 0.5 ns largest step,
+       which a 2 ns step had thrown off by 0.78 ns at ff_1v98_85. Its decision error is judged at
+       every corner and at 3 sigma over ten fixed-seed samples at both slow corners.
+     - decision bench (rows decision_error and decision_error_mismatch); calibration bench (rows
+       cal_step_margin and the locked mismatch rows)
    * - V3
      - The replica bench drove PULSE and PULSE_B from ideal complementary sources.
      - the decision-error budget is not covered
      - The replica bench drives the replica from trsw_oneshot through the start and strobe level
        shifters, as in the top level, and searches the width through the bias current.
-     - replica bench (row decision_error)
+     - decision bench (row decision_error)
    * - V4
      - The stack bench read the off devices at 2 us, before the off common gate nodes settled,
        and took the threshold at the average p-well voltage.
@@ -211,7 +213,7 @@ each case, and says so plainly where that part is not built yet.
        reset device for the whole pulse.
      - wasted energy at every edge
      - START is gated off while HOLD_N holds the replica.
-     - static bench (edge_charge_pc printed); its row stands in the pending list
+     - static bench (row edge_charge)
    * - V10
      - The S-parameter post script had no test, a Touchstone file cut at a record boundary was
        accepted, the crossings left out the calibration bench, and a design note was stale.
@@ -236,8 +238,10 @@ each case, and says so plainly where that part is not built yet.
        stays above its settled value for hundreds of nanoseconds after each edge.
      - no row fails
      - The switching bench prints the loss above the settled loss 100 ns and 400 ns after each
-       edge. The datasheet and the model are not built yet.
-     - switching bench (excess_loss_100ns_db, excess_loss_400ns_db)
+       edge. The model carries the follower's top and prints its time to come within 0.1 dB of
+       the settled loss, and the datasheet gives both.
+     - switching bench (excess_loss_100ns_db, excess_loss_400ns_db); model bench
+       (loss_settle_ns); the datasheet's switching section
    * - V14
      - Magic extracts each finger as a device, which would make the switching bench far too slow
        with the drawn throw.
