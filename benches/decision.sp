@@ -226,13 +226,31 @@ while iteration < 12
   let iteration = iteration + 1
 end
 
-if good gt 0 & searched gt 0 & resolved gt 0
-  * pulse high time at the turning point minus the settling time
+* near some bias currents the one-shot's width jumps by up to 0.7 ns, and the search cannot place a
+* run between the two sides. the turning point is then where the latch input crosses zero between
+* the nearest run on each side, which leaves out the latch's own offset
+let interpolated = 0
+if good gt 0 & searched gt 0 & resolved eq 0 & settled_bias gt 0 & unsettled_bias gt 0
+  let span = settled_width - unsettled_width
+  if span gt 0 & span lt 1e-9 & settled_input gt 0 & unsettled_input lt 0
+    let interpolated = 1
+  end
+end
+if good gt 0 & searched gt 0
   let replica_settle_ns = settle * 1e9
-  let decision_error_ns = ((settled_width + unsettled_width) / 2 - settle) * 1e9
   let search_code = code
-  let search_bias_ua = (settled_bias + unsettled_bias) / 2 * 1e6
-  print replica_settle_ns decision_error_ns search_code search_bias_ua
+  if resolved gt 0
+    * pulse high time at the turning point minus the settling time
+    let decision_error_ns = ((settled_width + unsettled_width) / 2 - settle) * 1e9
+    let search_bias_ua = (settled_bias + unsettled_bias) / 2 * 1e6
+    print replica_settle_ns decision_error_ns search_code search_bias_ua interpolated
+  end
+  if interpolated gt 0
+    let crossing = unsettled_width - span * unsettled_input / (settled_input - unsettled_input)
+    let decision_error_ns = (crossing - settle) * 1e9
+    let search_span_ns = span * 1e9
+    print replica_settle_ns decision_error_ns search_code search_span_ns interpolated
+  end
 end
 .endc
 .end
