@@ -15,7 +15,7 @@ all: typical
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e '.[test]'
+	$(VENV)/bin/pip install -q -e '.[test,doc]'
 	touch $@
 
 venv: $(VENV)/.done
@@ -79,7 +79,18 @@ model: venv netlists
 	cp $(MODEL_RUN)/model_params.json build/model/tt_1v80_27.json
 	cp $(MODEL_RUN)/model_card.spice build/model/tt_1v80_27.spice
 
-datasheet sweeps:
+# the datasheet reads the last sign-off run, and makes one where there is none
+SIGNOFF_RUN := build/signoff/trswitch
+
+$(SIGNOFF_RUN)/spec/values.csv:
+	$(MAKE) rtl netlists
+	signoff run $(CONFIG) || echo "make datasheet: the sign-off run did not pass; its figures are shown as they are" >&2
+	test -f $@
+
+datasheet: venv $(SIGNOFF_RUN)/spec/values.csv
+	$(VENV)/bin/python tools/datasheet.py --run $(SIGNOFF_RUN) --sweeps doc/sweeps.csv --output doc
+
+sweeps:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

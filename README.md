@@ -203,13 +203,23 @@ doc/trsw_cal_flow.png`.
 | `make test` | the measures' tests, then `signoff run` on each configuration (the throw, the bypass stack, then the whole macro), then the pending list and each bench's run time |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
 | `make model` | the model bench at tt_1v80_27; the fitted parameters are left in `build/model/tt_1v80_27.json` (and as an ngspice model card in `build/model/tt_1v80_27.spice`) for the datasheet |
-| `make datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `signoff run` of the whole macro in `build/signoff/trswitch/` (one is made where there is none) and from the sweeps' table |
+| `make sweeps` | not built yet; it stops with a message and stands in `signoff/pending` |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
-scipy and scikit-rf, the logic compiled by Icarus Verilog, and the drawn cells with their
-extraction). ngspice, Icarus Verilog, Magic, Netgen, KLayout (with its Python module at
-`$PYTHON_EXE`), OpenROAD, Yosys, OpenROAD-flow-scripts (at `$FLOW_HOME`) and `signoff` come with
-the machine.
+scipy, scikit-rf and, for the datasheet's plots, matplotlib, the logic compiled by Icarus Verilog,
+and the drawn cells with their extraction). ngspice, Icarus Verilog, Magic, Netgen, KLayout (with
+its Python module at `$PYTHON_EXE`), OpenROAD, Yosys, OpenVAF, xschem, OpenROAD-flow-scripts (at
+`$FLOW_HOME`) and `signoff` come with the machine.
+
+## Schematic symbols
+
+`xschem/` holds a symbol for each of the five leaf cells (trsw_throw, trsw_bypass, trsw_ls,
+trsw_oneshot, trsw_replica) and for the whole macro (trsw_top). Each is written by
+`tools/xschem_symbols.py` from the `.subckt` line of its cell, and its netlist includes the cell's
+SPICE from `cells/`. The trsw_top symbol brings every leaf with it, so it is placed alone. Add the
+`xschem/` folder to `XSCHEM_LIBRARY_PATH`; the logic inside trsw_top needs the compiled
+calibration logic (`make rtl`) and the kit's standard-cell SPICE.
 
 ## Sign-off
 
@@ -231,6 +241,7 @@ OPEN`.
 | `rtl/` | the calibration logic in SystemVerilog |
 | `flow/` | the OpenROAD flow script for the calibration logic, its configuration and constraints, and its check and timing scripts |
 | `model/` | the Verilog-A model |
+| `xschem/` | symbols of the leaf cells and the whole macro, generated from the cells' SPICE |
 | `benches/` | ngspice decks, their post scripts, the switching and model benches' runners and the logic's command benches |
 | `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, the figures of the switching, compression, calibration and flow benches, and the model's fits |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
