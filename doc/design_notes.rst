@@ -372,3 +372,53 @@ common node by their own RC, so the switching bench's rise was about 17% shorter
 calibrated width looked 1.26 to 1.45 times the rise. Both benches now time the slowest device
 gate to 90% of the common gate's level 300 ns after the edge. At ss_1v62_m40, where the ratio was
 1.45, it is now 1.19 to 1.21 (switching bench, extracted throw and bypass).
+
+Replica, one-shot and calibration at the crossings
+--------------------------------------------------
+
+The one-shot, replica, decision and calibration benches were run once at the four crossings of
+`tools/crossings.toml` on 2026-12-21 (schematic, mismatch off). Nothing stopped working and no
+design change followed. The one-shot stays monotonic at every crossing, with its smallest step
+3.0 ns at ss_res_low_m40 and its width at code 0 between 24.9 and 32.4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Replica settling (ns)
+     - Replica over gate rise
+     - Decision error (ns)
+     - Excess (ns)
+     - Shortfall (ns)
+     - Cycles
+   * - ss_1v62_m40_vddh_high
+     - 53.5
+     - 1.050
+     - 0.021
+     - 3.195
+     - 1.359
+     - 34
+   * - ff_1v62_85_low
+     - 82.1
+     - 1.118
+     - 0.035
+     - 2.613
+     - 0.108
+     - 34
+   * - ss_res_low_m40
+     - 67.2
+     - 1.101
+     - 0.059
+     - 3.213
+     - 0.279
+     - 34
+   * - ff_res_high_85
+     - 68.0
+     - 1.044
+     - 0.005
+     - 0.877
+     - 4.212
+     - 34
+
+The smallest margin is the shortfall of 0.108 ns at ff_1v62_85_low, where the width step is about
+3.8 ns, so the settled code is still the right one.
