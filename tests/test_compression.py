@@ -6,21 +6,24 @@ import pytest
 
 import benchfiles
 
-from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, STACK_NODES, MeasureError, available_dbm, compression_figures, dbm,
-                           delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
-                           nearest_level, read_compression)
+from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, SMALL_SIGNAL_COLUMNS, STACK_NODES, MeasureError,
+                           available_dbm, compression_figures, dbm, delivered_dbm, device_stress, drift_name,
+                           junction_current, junction_forward, read_compression, read_small_signal)
+from trsw_measures.compression import held_compression_figures
 
 F0 = 2e9
-STEP = 20e-9
-SETTLE = 10e-9
+HOLD = 550e-9
+STEP = 25e-12
 LOAD_OHM = 50.0
-LEVELS_DBM = (0.0, 10.0, 12.0, 15.0, 16.0, 18.0, 20.0, 22.0, 24.0, 26.0, 28.0, 30.0, 32.0)
+LEVELS_DBM = (15.0, 20.0, 24.0)
 
 SMALL_GAIN_DB = -1.0
 KNEE_DBM = 18.0
-COMPRESSION_SLOPE = 0.4
+COMPRESSION_SLOPE = 0.25
 WELL_DEPTH_V = 3.3
 REFERENCE_SLOPE = 2e-4
+SLOW = {"gate": ["xcore.gsc_rx", "xcore.ghc_tx"], "pwell": ["xcore.xthrx.bs1", "xcore.xbysrx.bb2"],
+        "dnwell": ["xcore.xthrx.dnws"]}
 
 
 def gain_db(pin):
@@ -39,67 +42,76 @@ def load_peak(pout):
     return math.sqrt(2.0 * LOAD_OHM * 1e-3 * 10.0 ** (pout / 10.0))
 
 
-def window(t, level):
-    return (t >= level * STEP + SETTLE) & (t <= (level + 1) * STEP)
-
-
 @lru_cache(maxsize=None)
-def sweep_table(levels=LEVELS_DBM):
-    """A table as the compression bench writes it, with every answer known.
+def held_table(level, drift_mv=0.0):
+    """One held level as the compression bench writes it, with every answer known.
 
-    Over the 20 dBm level the worst diffusion junction is 0.55 V forward on xbyhrx's middle
-    device, the worst well junction 0.2 V on xbystx's follower, the largest drain-source voltage
-    2 V on xbyhtx and the largest gate voltage 4.5 V on xbysrx. The last level holds larger
-    values that the 20 dBm level pick must leave out.
+    At 20 dBm the worst diffusion junction is 0.55 V forward on xbyhrx's middle device, the worst
+    well junction 0.2 V on xbystx's follower, the largest drain-source voltage 2 V on xbyhtx and
+    the largest gate voltage 4.5 V on xbysrx, each over the last 50 ns only; larger values before
+    that must be left out. The off series common gate node drifts by drift_mv over the run, and
+    by a tenth of it at 24 dBm.
     """
-    t = np.arange(0.0, len(levels) * STEP + 1e-12, 20e-12)
+    t = np.arange(0.0, HOLD + STEP / 2, STEP)
     phase = 2.0 * np.pi * F0 * t
-    level_index = np.minimum((t // STEP).astype(int), len(levels) - 1)
-
-    emf = np.array([emf_peak(pin) for pin in levels])
-    fundamental = np.array([load_peak(pin + gain_db(pin)) for pin in levels])
-    harmonic = fundamental * 10.0 ** (np.array([hd2_dbc(pin) for pin in levels]) / 20.0)
+    fundamental = load_peak(level + gain_db(level))
+    harmonic = fundamental * 10.0 ** (hd2_dbc(level) / 20.0)
     table = {
         "time": t,
-        "amp": emf[level_index],
-        "ant": (fundamental[level_index] * np.sin(phase + 0.4)
-                + harmonic[level_index] * np.sin(2.0 * phase + 1.1)),
-        "refb": 0.9 * t / t[-1],
+        "amp": np.full_like(t, emf_peak(level)),
+        "ant": fundamental * np.cos(phase + 0.4) + harmonic * np.cos(2.0 * phase + 1.1),
+        "refb": np.minimum(0.9, 0.9 * t / 500e-9),
     }
     table["vrefs#branch"] = REFERENCE_SLOPE * table["refb"]
-
-    # every stack idle, wells high
     for bypass, common in BYPASSES.items():
         for name in STACK_NODES:
             table[f"xcore.{bypass}.{name}"] = np.zeros_like(t)
         table[f"xcore.{bypass}.dnwb"] = np.full_like(t, WELL_DEPTH_V)
         table[f"xcore.{common}"] = np.zeros_like(t)
+    for throw in ("xthtx", "xthrx"):
+        for well in ("bs1", "bs2", "bs3", "bs4", "dnws", "bh1", "bh2", "bh3", "bh4", "dnwh"):
+            table[f"xcore.{throw}.{well}"] = np.full_like(t, 3.3 if well.startswith("dnw") else 0.0)
 
-    # known worst cases over the 20 dBm level
-    if 20.0 in levels:
-        stress = window(t, levels.index(20.0))
-        table["xcore.xbyhrx.bb2"] = np.where(stress, 0.45 + 0.1 * np.sin(phase), 0.0)
-        table["xcore.xbystx.bbv"] = np.where(stress, 0.3, 0.0)
-        table["xcore.xbystx.dnwb"] = np.where(stress, 0.1, WELL_DEPTH_V)
-        table["xcore.xbyhtx.xdrawn.x0"] = np.where(stress, 1.0 + np.sin(phase), 0.0)
-        table["xcore.xbysrx.xdrawn.gb3"] = np.where(stress, 4.5, 0.0)
+    for name in ("tx", "rx", "xcore.xthrx.xdrawn.ns1", "xcore.xthrx.xdrawn.ns2", "xcore.xthrx.xdrawn.ns3",
+                 "xcore.xthtx.xdrawn.nh1", "xcore.xthtx.xdrawn.nh2", "xcore.xthtx.xdrawn.nh3"):
+        table[name] = np.zeros_like(t)
+    # the off series p-wells: the first 0.1 V below the antenna's low half, the second 0.6 V
+    # over its grounded terminals at the peaks
+    table["xcore.xthrx.bs1"] = np.minimum(table["ant"], 0.0) - 0.1
+    table["xcore.xthrx.bs2"] = 0.5 + 0.1 * np.cos(phase)
 
-    # larger values on the last level only
-    last = window(t, len(levels) - 1)
-    table["xcore.xbyhrx.bb2"] = np.where(last, 0.8, table["xcore.xbyhrx.bb2"])
-    table["xcore.xbyhtx.xdrawn.x2"] = np.where(last, -3.0, 0.0)
+    slope = 1e-3 * drift_mv * (0.1 if level == 24.0 else 1.0) / HOLD
+    table["xcore.gsc_rx"] = 0.4 + slope * t + 0.05 * np.cos(phase)
 
+    if level == 20.0:
+        late = t >= HOLD - 50e-9
+        table["xcore.xbyhrx.bb2"] = np.where(late, 0.45 + 0.1 * np.sin(phase), 0.8)
+        table["xcore.xbystx.bbv"] = np.where(late, 0.3, 0.0)
+        table["xcore.xbystx.dnwb"] = np.where(late, 0.1, WELL_DEPTH_V)
+        table["xcore.xbyhtx.xdrawn.x0"] = np.where(late, 1.0 + np.sin(phase), 0.0)
+        table["xcore.xbyhtx.xdrawn.x2"] = np.where(late, 0.0, -3.0)
+        table["xcore.xbysrx.xdrawn.gb3"] = np.where(late, 4.5, 0.0)
     for values in table.values():
         values.setflags(write=False)
     return table
 
 
-def write_table(path, table, columns=None, rows=None):
-    return benchfiles.write_table(path, table, ["time"] + (columns or COMPRESSION_COLUMNS), rows)
+@lru_cache(maxsize=None)
+def small_table():
+    t = np.arange(0.0, 30e-9 + STEP / 2, STEP)
+    return {"time": t, "amp": np.full_like(t, emf_peak(0.0)),
+            "ant": load_peak(gain_db(0.0)) * np.cos(2.0 * np.pi * F0 * t)}
 
 
-def run_post(folder):
-    return benchfiles.run_post("compression_post.py", folder)
+def held(drift_mv=0.0, levels=LEVELS_DBM):
+    return {level: held_table(level, drift_mv) for level in levels}
+
+
+def write_runs(folder, drift_mv=0.0):
+    benchfiles.write_table(folder / "compression_0.txt", small_table(), ["time"] + SMALL_SIGNAL_COLUMNS)
+    for level, table in held(drift_mv).items():
+        benchfiles.write_table(folder / f"compression_{level:g}.txt", table, ["time"] + COMPRESSION_COLUMNS)
+    return folder
 
 
 # power levels
@@ -122,21 +134,16 @@ def test_no_level_for_zero_power():
         dbm(float("nan"))
 
 
-# sweep
-
-def test_powers_of_each_level():
-    table = sweep_table()
-    pin, pout = level_powers(table["time"], table["amp"], table["ant"], F0, STEP, SETTLE, len(LEVELS_DBM))
-    assert pin == pytest.approx(list(LEVELS_DBM), abs=1e-6)
-    assert pout == pytest.approx([level + gain_db(level) for level in LEVELS_DBM], abs=0.01)
-
+# held levels
 
 def test_known_figures():
-    figures = compression_figures(sweep_table(), F0, STEP, SETTLE, len(LEVELS_DBM))
+    figures = compression_figures(small_table(), held(3.0), F0, SLOW)
     assert figures["gain_small"] == pytest.approx(-1.0, abs=0.01)
-    assert figures["gain_20dbm"] == pytest.approx(-1.8, abs=0.01)
-    assert figures["ip1db"] == pytest.approx(20.5, abs=0.05)
-    assert figures["hd2_15dbm"] == pytest.approx(-55.0, abs=0.2)
+    assert figures["gain"][20.0] == pytest.approx(-1.5, abs=0.01)
+    assert figures["gain"][24.0] == pytest.approx(-2.5, abs=0.01)
+    # 1 dB down between 20 and 24 dBm: 0.5 dB at 20, 1.5 dB at 24
+    assert figures["ip1db"] == pytest.approx(22.0, abs=0.05)
+    assert figures["hd2_15dbm"] == pytest.approx(-55.0, abs=0.1)
     assert figures["junction_forward"] == pytest.approx(0.55, abs=1e-3)
     assert figures["junction_current"] == pytest.approx(0.55 * REFERENCE_SLOPE, rel=2e-3)
     assert figures["well_forward"] == pytest.approx(0.2, abs=1e-9)
@@ -144,34 +151,61 @@ def test_known_figures():
     assert figures["vg_max"] == pytest.approx(4.5, abs=1e-9)
 
 
-def test_record_ending_before_the_last_level():
-    table = sweep_table()
-    rows = int(np.searchsorted(table["time"], (len(LEVELS_DBM) - 0.5) * STEP))
-    short = {name: values[:rows] for name, values in table.items()}
-    with pytest.raises(MeasureError, match="before the last level"):
-        compression_figures(short, F0, STEP, SETTLE, len(LEVELS_DBM))
+def test_drift_is_the_worst_level_of_each_node():
+    figures = compression_figures(small_table(), held(3.0), F0, SLOW)
+    # 3 mV over the run, read between windows 495 ns apart
+    assert figures["drift"]["xcore.gsc_rx"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
+    assert figures["drift_kind"]["gate"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
+    assert figures["drift_kind"]["pwell"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("target, moved", [(15.0, 14.8), (20.0, 19.8)])
-def test_missing_level_fails(target, moved):
-    levels = tuple(moved if level == target else level for level in LEVELS_DBM)
-    with pytest.raises(MeasureError, match=f"no {target:g} dBm level"):
-        compression_figures(sweep_table(levels), F0, STEP, SETTLE, len(levels))
+def test_falling_drift_counts_by_its_size():
+    figures = compression_figures(small_table(), held(-3.0), F0, SLOW)
+    assert figures["drift"]["xcore.gsc_rx"] == pytest.approx(-3e-3 * 495 / 550, abs=2e-5)
+    assert figures["drift_kind"]["gate"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
 
 
-def test_nearest_level():
-    assert nearest_level([0.0, 15.05, 20.0], 15.0) == 1
-    assert nearest_level([0.0, 15.0, 20.0], 20.0) == 2
-    with pytest.raises(MeasureError):
-        nearest_level([0.0, 15.2, 20.0], 15.0)
-    with pytest.raises(MeasureError):
-        nearest_level([], 15.0)
+def test_compression_beyond_the_held_levels_is_a_lower_bound():
+    figures = compression_figures(small_table(), held(levels=(15.0, 20.0)), F0, SLOW)
+    assert figures["ip1db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["ip1db_bound"]
+    assert not compression_figures(small_table(), held(), F0, SLOW)["ip1db_bound"]
 
 
-def test_table_without_a_column_fails():
-    table = {name: values for name, values in sweep_table().items() if name != "xcore.xbyhrx.bbv"}
-    with pytest.raises(MeasureError, match="xbyhrx.bbv"):
-        compression_figures(table, F0, STEP, SETTLE, len(LEVELS_DBM))
+@pytest.mark.parametrize("level", [15.0, 20.0])
+def test_missing_level_fails(level):
+    runs = {key: value for key, value in held().items() if key != level}
+    with pytest.raises(MeasureError, match=f"no run held at {level:g} dBm"):
+        compression_figures(small_table(), runs, F0, SLOW)
+
+
+def test_level_at_the_wrong_power_fails():
+    runs = dict(held())
+    runs[20.0] = dict(runs[20.0], amp=np.full_like(runs[20.0]["time"], emf_peak(19.7)))
+    with pytest.raises(MeasureError, match="19.70 dBm available"):
+        compression_figures(small_table(), runs, F0, SLOW)
+
+
+def test_held_run_shorter_than_the_drift_span_fails():
+    runs = dict(held())
+    keep = runs[24.0]["time"] <= 400e-9
+    runs[24.0] = {name: values[keep] for name, values in runs[24.0].items()}
+    with pytest.raises(MeasureError, match="shorter"):
+        compression_figures(small_table(), runs, F0, SLOW)
+
+
+def test_off_well_forward_bias():
+    wells = compression_figures(small_table(), held(), F0, SLOW)["off_wells"]
+    assert set(wells) == {15.0, 20.0}
+    assert wells[15.0]["rx_series1"] == pytest.approx(-0.1, abs=1e-9)
+    assert wells[15.0]["rx_series2"] == pytest.approx(0.6, abs=1e-6)
+    assert wells[20.0]["tx_shunt4"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_names():
+    assert drift_name("xcore.xthrx.bs1") == "drift_thrx_bs1_mv"
+    assert drift_name("xcore.gsc_rx") == "drift_gsc_rx_mv"
+    assert drift_name("xbstx.dnwb") == "drift_bstx_dnwb_mv"
 
 
 # bypass junctions and device voltages
@@ -269,67 +303,39 @@ def test_junction_current_from_a_falling_ramp_fails():
 
 # damaged files
 
-def test_file_round_trip(tmp_path):
-    table = read_compression(write_table(tmp_path / "compression.txt", sweep_table()))
-    assert compression_figures(table, F0, STEP, SETTLE, len(LEVELS_DBM))["ip1db"] == pytest.approx(20.5, abs=0.05)
+def test_files_round_trip(tmp_path):
+    lines = dict(held_compression_figures(write_runs(tmp_path, 3.0), LEVELS_DBM, SLOW))
+    assert float(lines["ip1db_dbm"]) == pytest.approx(22.0, abs=0.05)
+    assert float(lines["hd2_dbc"]) == pytest.approx(-55.0, abs=0.1)
+    assert float(lines["bypass_junction_ua"]) == pytest.approx(110.0, rel=2e-3)
+    assert float(lines["drift_gate_mv"]) == pytest.approx(2.7, abs=0.02)
+    assert float(lines["drift_gsc_rx_mv"]) == pytest.approx(2.7, abs=0.02)
 
 
 def test_missing_column(tmp_path):
     columns = [name for name in COMPRESSION_COLUMNS if name != "refb"]
-    path = write_table(tmp_path / "compression.txt", sweep_table(), columns)
+    path = benchfiles.write_table(tmp_path / "compression_20.txt", held_table(20.0), ["time"] + columns)
     with pytest.raises(MeasureError, match="refb"):
         read_compression(path)
 
 
-def test_truncated_inside_a_row(tmp_path):
-    path = write_table(tmp_path / "compression.txt", sweep_table())
-    lines = path.read_text().splitlines(keepends=True)
-    middle = len(lines) // 2
-    path.write_text("".join(lines[:middle]) + " ".join(lines[middle].split()[:3]) + "\n")
-    with pytest.raises(MeasureError, match="fields"):
-        read_compression(path)
+@pytest.mark.parametrize("kind", ["truncated", "garbled"])
+def test_damaged_held_table_fails(tmp_path, kind):
+    write_runs(tmp_path)
+    benchfiles.damage(tmp_path / "compression_20.txt", kind)
+    with pytest.raises(MeasureError, match="compression_20.txt"):
+        held_compression_figures(tmp_path, LEVELS_DBM, SLOW)
 
 
-def test_truncated_between_rows(tmp_path):
-    table = sweep_table()
-    rows = int(np.searchsorted(table["time"], (len(LEVELS_DBM) - 1) * STEP))
-    path = write_table(tmp_path / "compression.txt", table, rows=rows)
-    with pytest.raises(MeasureError, match="before the last level"):
-        compression_figures(read_compression(path), F0, STEP, SETTLE, len(LEVELS_DBM))
+def test_missing_run_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "compression_0.txt").unlink()
+    with pytest.raises(MeasureError, match="compression_0.txt: no such file"):
+        held_compression_figures(tmp_path, LEVELS_DBM, SLOW)
 
 
-def test_garbled_value(tmp_path):
-    path = write_table(tmp_path / "compression.txt", sweep_table())
-    lines = path.read_text().splitlines()
-    lines[700] = lines[700].replace("e", "#", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        read_compression(path)
-
-
-# the bench's post script
-
-def test_post_script_figures(tmp_path):
-    write_table(tmp_path / "compression.txt", sweep_table())
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    names = [line.split(" = ")[0] for line in lines]
-    assert names == ["gain_small_db", "gain_20dbm_db", "bypass_junction_fwd_v", "bypass_junction_ua",
-                     "bypass_well_fwd_v", "bypass_vds_max_v", "bypass_vg_max_v", "hd2_15dbm_dbc", "ip1db_dbm"]
-    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-    assert values["gain_20dbm_db"] == pytest.approx(-1.8, abs=0.01)
-    assert values["bypass_junction_ua"] == pytest.approx(110.0, rel=2e-3)
-    assert values["hd2_15dbm_dbc"] == pytest.approx(-55.0, abs=0.2)
-    assert values["ip1db_dbm"] == pytest.approx(20.5, abs=0.05)
-
-
-@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
-def test_post_script_fails_clearly(tmp_path, damage):
-    if damage != "missing":
-        benchfiles.damage(write_table(tmp_path / "compression.txt", sweep_table()), damage)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.startswith("compression_post: ")
-    assert "compression.txt" in result.stderr
+def test_truncated_small_signal_table_fails(tmp_path):
+    write_runs(tmp_path)
+    benchfiles.damage(tmp_path / "compression_0.txt", "truncated")
+    with pytest.raises(MeasureError):
+        read_small_signal(tmp_path / "compression_0.txt")

@@ -1,11 +1,13 @@
 from .calibration import (CALIBRATION_COLUMNS, calibration_figures, calibration_margins, calibration_trials,
                           clock_edges, code_at, read_calibration)
-from .compression import (BYPASSES, COMPRESSION_COLUMNS, STACK_NODES, available_dbm, compression_figures, dbm,
-                          delivered_dbm, device_stress, junction_current, junction_forward, level_powers,
-                          nearest_level, read_compression, stack_terminals)
+from .compression import (BYPASSES, COMPRESSION_COLUMNS, SMALL_SIGNAL_COLUMNS, STACK_NODES, available_dbm,
+                          bypass_stress, compression_figures, dbm, delivered_dbm, device_stress, drift_name,
+                          junction_current, junction_forward, level_gain, read_compression, read_small_signal,
+                          slow_drifts, stack_terminals)
 from .errors import MeasureError
 from .files import read_table, read_touchstone
-from .rf import input_p1db, loss_db
+from .rf import input_p1db, input_p1db_bound, loss_db
+from .settled import drift, off_margin, threshold_curve
 from .spectra import envelope, harmonic_dbc, tone_amplitude, whole_period_mean
 from .switching import (CODE_BITS, EDGE_COLUMNS, SWITCHING_COLUMNS, calibration_cycles, edge_figures,
                         edge_turn_on, excess_loss_db, held_copy, period_mean, read_edges, read_held,
@@ -19,6 +21,7 @@ __all__ = [
     "read_touchstone",
     "loss_db",
     "input_p1db",
+    "input_p1db_bound",
     "tone_amplitude",
     "whole_period_mean",
     "harmonic_dbc",
@@ -52,8 +55,15 @@ __all__ = [
     "dbm",
     "available_dbm",
     "delivered_dbm",
-    "level_powers",
-    "nearest_level",
+    "level_gain",
+    "slow_drifts",
+    "bypass_stress",
+    "drift_name",
+    "read_small_signal",
+    "SMALL_SIGNAL_COLUMNS",
+    "drift",
+    "off_margin",
+    "threshold_curve",
     "stack_terminals",
     "junction_forward",
     "device_stress",

@@ -1,11 +1,12 @@
 import math
+import os
 
 import numpy as np
 
-from .arrays import waveform
 from .errors import MeasureError
 from .files import read_table
-from .rf import input_p1db
+from .rf import input_p1db_bound
+from .settled import drift
 from .spectra import harmonic_dbc, tone_amplitude
 from .waveforms import worst
 
@@ -19,20 +20,43 @@ BYPASSES = {"xbystx": "gsc_tx", "xbyhtx": "ghc_tx", "xbysrx": "gsc_rx", "xbyhrx"
 STACK_NODES = ("xdrawn.x0", "xdrawn.x1", "xdrawn.x2", "xdrawn.gb1", "xdrawn.gb2", "xdrawn.gb3", "bb1", "bb2", "bb3", "bbv", "dnwb")
 
 
+THROW_WELLS = ("bs1", "bs2", "bs3", "bs4", "dnws", "bh1", "bh2", "bh3", "bh4", "dnwh")
+
+# off stacks of the transmit state, each from its swinging end
+OFF_STACKS = {
+    "rx_series": {"terminals": ["ant", "xcore.xthrx.xdrawn.ns1", "xcore.xthrx.xdrawn.ns2", "xcore.xthrx.xdrawn.ns3", "rx"],
+                  "bodies": [f"xcore.xthrx.bs{index}" for index in range(1, 5)]},
+    "tx_shunt": {"terminals": ["tx", "xcore.xthtx.xdrawn.nh1", "xcore.xthtx.xdrawn.nh2", "xcore.xthtx.xdrawn.nh3", None],
+                 "bodies": [f"xcore.xthtx.bh{index}" for index in range(1, 5)]},
+}
+
+# figures over the last 50 ns of a held run, and the last 10 ns of the small-signal run
+FIGURE_WINDOW = 50e-9
+SMALL_WINDOW = 10e-9
+
+
 def _columns():
     columns = ["amp", "ant", "refb", "vrefs#branch"]
     for bypass, common in BYPASSES.items():
         columns += [f"xcore.{bypass}.{name}" for name in STACK_NODES]
         columns.append(f"xcore.{common}")
-    return columns
+    columns += [f"xcore.{throw}.{well}" for throw in ("xthtx", "xthrx") for well in THROW_WELLS]
+    columns += [name for stack in OFF_STACKS.values() for name in stack["terminals"] if name]
+    return list(dict.fromkeys(columns))
 
 
 COMPRESSION_COLUMNS = _columns()
+SMALL_SIGNAL_COLUMNS = ["amp", "ant"]
 
 
 def read_compression(path):
-    """The table that the compression bench writes."""
+    """The table of one held level of the compression bench."""
     return read_table(path, COMPRESSION_COLUMNS, min_rows=5000)
+
+
+def read_small_signal(path):
+    """The table of the compression bench's small-signal run."""
+    return read_table(path, SMALL_SIGNAL_COLUMNS, min_rows=500)
 
 
 def dbm(watts):
@@ -49,39 +73,6 @@ def available_dbm(emf_peak, ohms=LOAD_OHM):
 def delivered_dbm(peak, ohms=LOAD_OHM):
     """Power of a tone of this peak voltage across a load."""
     return dbm(peak ** 2 / (2.0 * ohms))
-
-
-def level_powers(t, emf, out, f0_hz, step, settle, levels, ohms=LOAD_OHM):
-    """Source and load power of each level of a stepped sweep, over the part of each level after settle."""
-    t, emf = waveform(t, emf)
-    if t[-1] < levels * step - 1e-12:
-        raise MeasureError(f"the record ends at {t[-1] * 1e9:.1f} ns, before the last level")
-
-    pin = []
-    pout = []
-    for level in range(levels):
-        start = level * step + settle
-        stop = (level + 1) * step
-        keep = (t >= start) & (t <= stop)
-        if not np.any(keep):
-            raise MeasureError(f"no samples in level {level}")
-        source_peak = float(np.median(emf[keep]))
-        if source_peak <= 0.0:
-            raise MeasureError(f"no source amplitude in level {level}")
-        pin.append(available_dbm(source_peak, ohms))
-        pout.append(delivered_dbm(tone_amplitude(t, out, f0_hz, start, stop), ohms))
-    return pin, pout
-
-
-def nearest_level(pin, target_dbm, tolerance_db=LEVEL_TOLERANCE_DB):
-    """Index of the level nearest target_dbm, which must be within tolerance_db of it."""
-    pin = np.asarray(pin, dtype=float)
-    if pin.size == 0:
-        raise MeasureError("no levels")
-    index = int(np.argmin(np.abs(pin - target_dbm)))
-    if not abs(pin[index] - target_dbm) <= tolerance_db:
-        raise MeasureError(f"no {target_dbm:g} dBm level in the sweep (nearest {pin[index]:.2f} dBm)")
-    return index
 
 
 def stack_terminals(table, bypass, keep):
@@ -142,42 +133,142 @@ def junction_current(bias, current, forward):
     return float(np.interp(forward, bias, current))
 
 
-def compression_figures(table, f0_hz, step, settle, levels):
-    """Gain, compression point and second harmonic of the sweep, and the bypass stacks' worst
-    junction bias, junction current and device voltages at the 20 dBm level, in dB, dBm, V and A."""
-    missing = [name for name in ["time", *COMPRESSION_COLUMNS] if name not in table]
-    if missing:
-        raise MeasureError(f"the table has no column {', '.join(missing)}")
+def level_gain(table, f0_hz, window=FIGURE_WINDOW, ohms=LOAD_OHM):
+    """Available source power and load power over the last window of a run, in dBm."""
     time = table["time"]
+    end = time[-1]
+    if end - window < time[0]:
+        raise MeasureError(f"the record of {(end - time[0]) * 1e9:.1f} ns is shorter than {window * 1e9:g} ns")
+    keep = time >= end - window
+    source_peak = float(np.median(np.abs(table["amp"][keep])))
+    if not source_peak > 0.0:
+        raise MeasureError("no source amplitude")
+    return (available_dbm(source_peak, ohms),
+            delivered_dbm(tone_amplitude(time, table["ant"], f0_hz, end - window, end), ohms))
 
-    # gain at each level
-    pin, pout = level_powers(time, table["amp"], table["ant"], f0_hz, step, settle, levels)
-    ip1db = input_p1db(pin, pout)
-    gain = [out - into for into, out in zip(pin, pout)]
 
-    # second harmonic at the antenna
-    level_hd2 = nearest_level(pin, HD2_LEVEL_DBM)
-    hd2 = harmonic_dbc(time, table["ant"], f0_hz, 2, level_hd2 * step + settle, (level_hd2 + 1) * step)
+def slow_drifts(tables, slow, f0_hz):
+    """Drift of every slow node over the last 500 ns, the largest over the held runs, and the
+    largest of each kind."""
+    nodes = {}
+    for group in slow.values():
+        for node in group:
+            changes = []
+            for table in tables:
+                if node not in table:
+                    raise MeasureError(f"the held table has no column {node}")
+                changes.append(drift(table["time"], table[node], f0_hz))
+            nodes[node] = max(changes, key=abs)
+    kinds = {kind: worst([abs(nodes[node]) for node in group], "max") for kind, group in slow.items()}
+    return nodes, kinds
 
-    # bypass stacks of both throws
-    level_stress = nearest_level(pin, STRESS_LEVEL_DBM)
-    keep = (time >= level_stress * step + settle) & (time <= (level_stress + 1) * step)
+
+def off_junctions(table, keep):
+    """Largest forward bias of each off throw device's p-well over its lower terminal."""
+    result = {}
+    for name, stack in OFF_STACKS.items():
+        nodes = [table[node][keep] if node else np.zeros(int(np.count_nonzero(keep))) for node in stack["terminals"]]
+        for index, body in enumerate(stack["bodies"]):
+            low = np.minimum(nodes[index], nodes[index + 1])
+            result[f"{name}{index + 1}"] = worst(table[body][keep] - low, "max")
+    return result
+
+
+def bypass_stress(table, keep):
+    """Worst diffusion and well junction forward bias, drain-source voltage and gate voltage of
+    the bypass stacks over the kept samples."""
     forward = []
     stress = []
     for bypass in BYPASSES:
         drains, sources, gates, bodies, well = stack_terminals(table, bypass, keep)
         forward.append(junction_forward(drains, sources, bodies, well))
         stress.append(device_stress(drains, sources, gates, bodies))
-    diffusion_forward = worst([pair[0] for pair in forward], "max")
+    return (worst([pair[0] for pair in forward], "max"), worst([pair[1] for pair in forward], "max"),
+            worst([pair[0] for pair in stress], "max"), worst([pair[1] for pair in stress], "max"))
 
+
+def compression_figures(small, held, f0_hz, slow):
+    """Gains, compression point, second harmonic at 15 dBm, bypass stress at 20 dBm and the drift
+    of every slow node, from a small-signal run and runs held from settled bias.
+
+    held maps each level in dBm to its table. The compression point is interpolated between the
+    small-signal gain and the gains at the end of the held runs. When the gain has not fallen by
+    1 dB at the highest held level, that level is returned as a lower bound.
+    """
+    for level in (HD2_LEVEL_DBM, STRESS_LEVEL_DBM):
+        if level not in held:
+            raise MeasureError(f"no run held at {level:g} dBm")
+    levels = sorted(held)
+    into, out = level_gain(small, f0_hz, SMALL_WINDOW)
+    pin = [into]
+    pout = [out]
+    gain = {}
+    for level in levels:
+        into, out = level_gain(held[level], f0_hz)
+        if not abs(into - level) <= LEVEL_TOLERANCE_DB:
+            raise MeasureError(f"the {level:g} dBm run has {into:.2f} dBm available")
+        pin.append(into)
+        pout.append(out)
+        gain[level] = out - into
+    ip1db, bounded = input_p1db_bound(pin, pout)
+
+    # second harmonic at the antenna
+    table = held[HD2_LEVEL_DBM]
+    end = table["time"][-1]
+    hd2 = harmonic_dbc(table["time"], table["ant"], f0_hz, 2, end - FIGURE_WINDOW, end)
+
+    # bypass stacks of both throws
+    table = held[STRESS_LEVEL_DBM]
+    keep = table["time"] >= table["time"][-1] - FIGURE_WINDOW
+    junction, well, vds, vg = bypass_stress(table, keep)
+
+    nodes, kinds = slow_drifts([held[level] for level in levels], slow, f0_hz)
+    wells = {}
+    for level in (HD2_LEVEL_DBM, STRESS_LEVEL_DBM):
+        run = held[level]
+        wells[level] = off_junctions(run, run["time"] >= run["time"][-1] - FIGURE_WINDOW)
     return {
-        "gain_small": gain[0],
-        "gain_20dbm": gain[level_stress],
-        "junction_forward": diffusion_forward,
-        "junction_current": junction_current(table["refb"], table["vrefs#branch"], diffusion_forward),
-        "well_forward": worst([pair[1] for pair in forward], "max"),
-        "vds_max": worst([pair[0] for pair in stress], "max"),
-        "vg_max": worst([pair[1] for pair in stress], "max"),
+        "off_wells": wells,
+        "gain_small": pout[0] - pin[0],
+        "gain": gain,
+        "junction_forward": junction,
+        "junction_current": junction_current(table["refb"], table["vrefs#branch"], junction),
+        "well_forward": well,
+        "vds_max": vds,
+        "vg_max": vg,
         "hd2_15dbm": hd2,
         "ip1db": ip1db,
+        "ip1db_bound": bounded,
+        "drift": nodes,
+        "drift_kind": kinds,
     }
+
+
+def held_compression_figures(folder, levels, slow, f0_hz=2e9):
+    """Printed figures of the compression bench from the tables of its runs in folder."""
+    small = read_small_signal(os.path.join(folder, "compression_0.txt"))
+    held = {level: read_compression(os.path.join(folder, f"compression_{level:g}.txt")) for level in levels}
+    figures = compression_figures(small, held, f0_hz, slow)
+    lines = [("gain_small_db", f"{figures['gain_small']:.4f}")]
+    lines += [(f"gain_{level:g}dbm_db", f"{figures['gain'][level]:.4f}") for level in levels]
+    lines += [
+        ("bypass_junction_fwd_v", f"{figures['junction_forward']:.4f}"),
+        ("bypass_junction_ua", f"{1e6 * figures['junction_current']:.4g}"),
+        ("bypass_well_fwd_v", f"{figures['well_forward']:.4f}"),
+        ("bypass_vds_max_v", f"{figures['vds_max']:.3f}"),
+        ("bypass_vg_max_v", f"{figures['vg_max']:.3f}"),
+        ("hd2_dbc", f"{figures['hd2_15dbm']:.2f}"),
+        ("ip1db_dbm", f"{figures['ip1db']:.3f}"),
+        ("ip1db_lower_bound", f"{int(figures['ip1db_bound'])}"),
+    ]
+    lines += [(f"pwell_fwd_{device}_{level:g}dbm_v", f"{value:.4f}")
+              for level, devices in figures["off_wells"].items() for device, value in devices.items()]
+    lines += [(drift_name(node), f"{1e3 * value:.4f}") for node, value in figures["drift"].items()]
+    lines += [(f"drift_{kind}_mv", f"{1e3 * value:.4f}") for kind, value in figures["drift_kind"].items()]
+    return lines
+
+
+def drift_name(node):
+    """Figure name of a slow node's drift in mV, such as drift_thtx_bs1_mv for xcore.xthtx.bs1."""
+    parts = node.removeprefix("xcore.").split(".")
+    return "drift_" + "_".join(part.removeprefix("x") if len(parts) > 1 else part for part in parts) + "_mv"

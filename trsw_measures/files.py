@@ -21,8 +21,12 @@ def _numbers(tokens, path, line_number):
     return values
 
 
-def read_table(path, columns, min_rows=2):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns, min_rows=2, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A transient's time must rise from row to row; any other scale, such as the sweep of a nested
+    DC analysis, may start over.
+    """
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -32,10 +36,10 @@ def read_table(path, columns, min_rows=2):
         raise MeasureError(f"{path}: empty file")
 
     names = lines[0].split()
-    if not names or names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is not time")
+    if not names or names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first column is not {scale}")
     lookup = {name.lower(): index for index, name in enumerate(names)}
-    wanted = ["time"] + [name for name in columns if name.lower() != "time"]
+    wanted = [scale] + [name for name in columns if name.lower() != scale]
     missing = [name for name in wanted if name.lower() not in lookup]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(names)})")
@@ -47,13 +51,20 @@ def read_table(path, columns, min_rows=2):
             raise MeasureError(
                 f"{path}, line {line_number}: {len(tokens)} fields where the header has {len(names)}"
             )
-        rows.append(_numbers(tokens, path, line_number))
+        rows.append(tokens)
     if len(rows) < max(min_rows, 1):
         raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
 
-    data = np.array(rows)
+    # numpy reads the whole table at once; a row it refuses is read again for the message
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        data = None
+    if data is None or not np.all(np.isfinite(data)):
+        for line_number, tokens in enumerate(rows, start=2):
+            _numbers(tokens, path, line_number)
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0.0):
+    if scale == "time" and np.any(np.diff(time) <= 0.0):
         step = int(np.argmax(np.diff(time) <= 0.0))
         raise MeasureError(f"{path}: time does not increase at row {step + 2}")
     return {name: data[:, lookup[name.lower()]] for name in wanted}

@@ -21,8 +21,7 @@ def loss_db(network, freq_hz, to_port, from_port):
     return -20.0 * np.log10(value)
 
 
-def input_p1db(pin_dbm, pout_dbm):
-    """Input power at which the gain is 1 dB below that of the first point."""
+def _gain_drop(pin_dbm, pout_dbm):
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
     if pin.shape != pout.shape or pin.ndim != 1 or len(pin) < 2:
@@ -31,11 +30,30 @@ def input_p1db(pin_dbm, pout_dbm):
         raise MeasureError("the sweep holds a value that is not finite")
     if np.any(np.diff(pin) <= 0.0):
         raise MeasureError("the input power does not increase")
+    return pin, (pout - pin)[0] - (pout - pin)
 
-    drop = (pout - pin)[0] - (pout - pin)
-    beyond = np.nonzero(drop >= 1.0)[0]
-    if len(beyond) == 0:
-        raise MeasureError(f"the gain never falls by 1 dB (at most {drop.max():.3f} dB)")
-    index = int(beyond[0])
+
+def _first_crossing(pin, drop):
+    index = int(np.nonzero(drop >= 1.0)[0][0])
     fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
     return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
+
+
+def input_p1db(pin_dbm, pout_dbm):
+    """Input power at which the gain is 1 dB below that of the first point."""
+    pin, drop = _gain_drop(pin_dbm, pout_dbm)
+    if not np.any(drop >= 1.0):
+        raise MeasureError(f"the gain never falls by 1 dB (at most {drop.max():.3f} dB)")
+    return _first_crossing(pin, drop)
+
+
+def input_p1db_bound(pin_dbm, pout_dbm):
+    """Input 1 dB compression point, and whether it is only a lower bound.
+
+    When the gain has not fallen by 1 dB at the last point, the compression point lies above it,
+    and the last point is returned with True.
+    """
+    pin, drop = _gain_drop(pin_dbm, pout_dbm)
+    if not np.any(drop >= 1.0):
+        return float(pin[-1]), True
+    return _first_crossing(pin, drop), False
