@@ -67,9 +67,14 @@ pending:
 test: measures-test signoff pending
 	@$(VENV)/bin/python tools/bench_times.py $(CONFIGS)
 
-model datasheet sweeps:
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
+
+# compression from settled bias at every corner and crossing, into doc/sweeps.rst. a corner
+# without stored starts is searched first, which takes tens of minutes a level
+sweeps: venv netlists
+	$(VENV)/bin/python tools/sweeps.py --settle
 
 clean:
 	rm -rf build

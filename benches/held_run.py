@@ -301,6 +301,7 @@ def main():
                 failed.append(level)
         if failed:
             sys.exit(f"held_run: no settled start at {', '.join(f'{level:g}' for level in failed)} dBm")
+        print(f"settled_levels = {len(arguments.settle)}")
         return
 
     levels = LEVELS[arguments.bench]

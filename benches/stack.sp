@@ -42,7 +42,7 @@ set wr_vecnames
 * hundreds of nanoseconds, more than the drift being judged
 option klu
 set hold = 550n
-save amp ant tx rx xrx.xdrawn.gs1 xrx.xdrawn.gs2 xrx.xdrawn.gs3 xrx.xdrawn.gs4 xrx.xdrawn.ns1 xrx.xdrawn.ns2
+save amp ant tx rx bref gref vdser#branch vdshu#branch xrx.xdrawn.gs1 xrx.xdrawn.gs2 xrx.xdrawn.gs3 xrx.xdrawn.gs4 xrx.xdrawn.ns1 xrx.xdrawn.ns2
 + xrx.xdrawn.ns3 xtx.xdrawn.gh1 xtx.xdrawn.gh2 xtx.xdrawn.gh3 xtx.xdrawn.gh4 xtx.xdrawn.nh1 xtx.xdrawn.nh2
 + xtx.xdrawn.nh3 gsc_tx ghc_tx gsc_rx ghc_rx
 + xtx.bs1 xtx.bs2 xtx.bs3 xtx.bs4 xtx.dnws xtx.bh1 xtx.bh2 xtx.bh3 xtx.bh4 xtx.dnwh
@@ -59,7 +59,7 @@ wrdata held.txt amp ant tx rx xrx.xdrawn.gs1 xrx.xdrawn.gs2 xrx.xdrawn.gs3 xrx.x
 + xbsrx.bb1 xbsrx.bb2 xbsrx.bb3 xbsrx.bbv xbsrx.dnwb xbhrx.bb1 xbhrx.bb2 xbhrx.bb3 xbhrx.bbv xbhrx.dnwb
 
 * threshold of each reference against body bias
-dc VGREF 0 1.5 2m VBREF -1 0.9 0.05
+dc VGREF 0 1.5 10m VBREF -1 0.9 0.05
 wrdata threshold.txt v(bref) v(gref) vdser#branch vdshu#branch
 .endc
 .end

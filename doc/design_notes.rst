@@ -331,3 +331,42 @@ The one-shot's range follows: width(0) about 28 to 30 ns and width(31) 138 to 16
 ff_1v98_85 the held-value comparison of the rescaled replica decides 0.775 ns early (replica
 bench), far outside the 0.08 ns budget; the cause is not yet found and the row stands in the
 pending list.
+
+Bias under a held tone
+----------------------
+
+The off common gate nodes, the p-wells and the deep n-wells are fed through resistors of 100 kΩ
+to 560 kΩ, so under a steady tone they move for microseconds while the junctions and gates
+rectify the swing. The compression bench read its figures from a staircase of 20 ns levels and
+the stack bench after a 2 µs hold, both before this bias had settled: at ff_1v98_85 a 20 dBm tone
+held for 2.6 µs lost 0.37 dB more gain than at 0.2 µs, and the off stack's threshold margin moved
+with the off gate nodes. Both benches now hold each level for 550 ns from node voltages stored
+beside the bench in `benches/settled/`, which `tools/settle_bias.py` finds by holding the level,
+restarting from the end of each run or from a limit extrapolated over its last microsecond, until
+no slow node moves by more than 1 mV in 500 ns. The stored voltages are taken at a peak of the
+tone, and the bench's tone starts at its peak. Each held run prints the drift of every slow node
+over its last 500 ns, and rows hold each kind to 3 mV, so a stale start fails.
+
+Two ngspice traps were met in the search. A `meas avg` window that ends on or near the last time
+point, and any `find` between time points, misread a node that swings by volts by up to tens of
+millivolts, so the search takes the means over whole periods from the waveform in Python and
+reads the stored state on a time point placed at the end of the hold. With the trapezoidal rule
+at 25 ps steps and above, the off common gate node of the transmit shunt wandered by about 10 mV
+over a few hundred nanoseconds, and one run at 25 ps changed course by 25 mV after a step in the
+p-well of its bypass stack's follower, while at 15 ps the same start moved smoothly (stack bench,
+ff_1v98_85, 20 dBm). Gear integration was smooth at 25 ps but read the small-signal gain 0.05 dB
+low and ran slower than the trapezoidal rule at 15 ps. Both benches therefore run at 15 ps. In
+the whole core (compression bench) the slow nodes still take steps of about 1 mV at irregular
+times at 15 ps, which the 3 mV drift rows leave room for.
+
+Off transmit shunt stack at 20 dBm
+----------------------------------
+
+Judged at each instant, with the threshold taken at the body bias of that instant, the off
+transmit shunt stack conducts at the peaks of a settled 20 dBm swing at ff_1v98_85 (stack bench,
+drawn throw). Its p-wells rise 0.40 to 0.49 V over the lower terminal of each device at the
+peaks, which lowers the threshold from 0.654 V to about 0.48 V, while the gates, which follow the
+drains through their overlap capacitance, rise 0.73 to 0.76 V over the same terminal. Every
+device is 0.22 to 0.27 V over its threshold (-0.268 V of margin on the second). The off receive
+series stack sits at -0.023 V. The earlier figure of -0.031 V took the threshold at the average
+p-well voltage and was read 2 µs from the operating point. No fix has been tried yet.

@@ -65,13 +65,21 @@ def sweep(biases, thresholds, slope=10.0, floor=1e-12):
 def test_threshold_curve_known_points():
     biases, thresholds = threshold_curve(*sweep([-0.5, 0.0, 0.5], [0.9, 0.7, 0.45]), 1e-6)
     assert list(biases) == pytest.approx([-0.5, 0.0, 0.5])
-    assert list(thresholds) == pytest.approx([0.9, 0.7, 0.45], abs=1e-6)
+    assert list(thresholds) == pytest.approx([0.9, 0.7, 0.45], abs=1e-5)
+
+
+def test_junction_current_of_a_forward_body_is_taken_off():
+    # 0.8 uA of body junction current at 0.6 V would read the threshold 0.07 V low
+    body, gate, current = sweep([0.0, 0.6], [0.7, 0.45])
+    current = current - np.where(body > 0.5, 0.8e-6, 0.0)
+    _, thresholds = threshold_curve(body, gate, current, 1e-6)
+    assert list(thresholds) == pytest.approx([0.7, 0.45], abs=1e-5)
 
 
 def test_threshold_curve_sorts_the_biases():
     biases, thresholds = threshold_curve(*sweep([0.5, -0.5, 0.0], [0.45, 0.9, 0.7]), 1e-6)
     assert list(biases) == pytest.approx([-0.5, 0.0, 0.5])
-    assert list(thresholds) == pytest.approx([0.9, 0.7, 0.45], abs=1e-6)
+    assert list(thresholds) == pytest.approx([0.9, 0.7, 0.45], abs=1e-5)
 
 
 def test_threshold_curve_without_a_crossing_fails():

@@ -47,7 +47,7 @@ def search_config(bench, corner, levels, seed):
     the search as its one bench."""
     with open(CONFIGS[0], "rb") as handle:
         base = tomllib.load(handle)
-    name = f"settle-{bench}-{corner}"
+    name = f"settle-{bench}-{corner}-" + "-".join(f"{level:g}" for level in levels)
     lines = [f'include = "{LIMITS.relative_to(ROOT)}"', f'name = "{name}"']
     for table in ("library", "spice"):
         lines += ["", f"[{table}]"] + [f"{key} = {value(entry)}" for key, entry in base.get(table, {}).items()]

@@ -24,12 +24,14 @@ def threshold_curve(body, gate, current, target):
     """Threshold at each body bias of a reference device's gate sweeps, by a constant current.
 
     body, gate and current are equal arrays of a sweep of the gate at each of several body
-    biases, the gate rising within each; the threshold is the gate voltage where the current
-    first reaches target.
+    biases, the gate rising from 0 V within each; the threshold is the gate voltage where the
+    channel current first reaches target. A forward-biased body adds its junction current to the
+    drain's, so the current at the first gate voltage of each sweep is taken off.
     """
     body = np.asarray(body, dtype=float)
     gate = np.asarray(gate, dtype=float)
-    current = np.abs(np.asarray(current, dtype=float))
+    signed = np.asarray(current, dtype=float)
+    current = np.abs(signed)
     if not body.shape == gate.shape == current.shape or body.ndim != 1 or len(body) < 4:
         raise MeasureError("the threshold sweep needs equal arrays")
     if not (np.all(np.isfinite(body)) and np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
@@ -41,11 +43,13 @@ def threshold_curve(body, gate, current, target):
         bias = body[start:stop]
         if np.ptp(bias) > 1e-9 or stop - start < 2:
             raise MeasureError(f"the body bias changes within the gate sweep at {bias[0]:.3f} V")
-        above = np.nonzero(current[start:stop] >= target)[0]
+        channel = np.abs(signed[start:stop] - signed[start])
+        above = np.nonzero(channel >= target)[0]
         if len(above) == 0 or above[0] == 0:
             raise MeasureError(f"the current at body bias {bias[0]:.3f} V does not cross {target:g} A in the sweep")
-        index = start + int(above[0])
-        low, high = np.log(current[index - 1]), np.log(current[index])
+        index = int(above[0])
+        low, high = np.log(max(channel[index - 1], 1e-30)), np.log(channel[index])
+        index += start
         fraction = (np.log(target) - low) / (high - low)
         biases.append(float(bias[0]))
         thresholds.append(float(gate[index - 1] + fraction * (gate[index] - gate[index - 1])))

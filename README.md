@@ -52,8 +52,14 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 The loss stays above its settled value after each edge, because the bypass follower stops a
 rising series gate near VDDH less a threshold and the common gate resistor finishes the edge: 0.27
 to 0.37 dB above it 100 ns after the edge and 0.17 to 0.30 dB 400 ns after it over the corners
-(switching bench). P1dB and the 20 dBm stress figures are still read from a 20 ns staircase,
-before the slow bias nodes settle, and stand in the pending list with the other open items. The
+(switching bench). P1dB is interpolated between the small-signal gain and the gains at the ends
+of runs held at 15, 20 and 24 dBm, each started from node voltages stored in `benches/settled/`
+(found by `tools/settle_bias.py`) and held for 550 ns, whose off common gate nodes, p-wells and
+deep n-wells must move by no more than 3 mV over the last 500 ns. When the gain has not fallen by
+1 dB at 24 dBm, 24 dBm is printed as a lower bound (`ip1db_lower_bound = 1`). The 20 dBm stress
+figures and the second harmonic at 15 dBm come from the same runs. With settled bias the off
+transmit shunt stack's gates rise 0.27 V above their threshold at the peaks of a 20 dBm swing at
+ff_1v98_85 (stack bench), which stands in the pending list with the other open items. The
 calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
 stack pass DRC, LVS and their own rows (throw on-resistance at most 8.14 ohm, bypassed time
 constant at most 32.0 ns with a throw's series gate network as load), and the planted gate
@@ -89,7 +95,8 @@ rises; an edge during calibration voids the trial in progress, which is then rep
 | `make extract` | extracts both cells, makes the project's extraction of the throw, prints the series path's strap resistance and runs the S-parameter bench on the drawn throw at the four corners |
 | `make test` | the measures' tests, then `signoff run` on each configuration (the throw, the bypass stack, then the whole macro), then the pending list and each bench's run time |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
-| `make model datasheet`, `make sweeps` | not built yet; each stops with a message and stands in `signoff/pending` |
+| `make sweeps` | the compression bench from settled bias at every corner and crossing, into `doc/sweeps.rst`; a corner without stored settled starts is searched first with `tools/settle_bias.py`, which takes tens of minutes a level |
+| `make model datasheet` | not built yet; each stops with a message and stands in `signoff/pending` |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
 scipy and scikit-rf, the logic compiled by Icarus Verilog, and the drawn cells with their
@@ -114,9 +121,9 @@ OPEN`.
 | `cells/` | one SPICE subcircuit a block, and `trsw_top.spice`, which wires them and puts the well junctions beside each drawn cell |
 | `layout/` | the Magic Tcl scripts that draw the throw and the bypass stack |
 | `rtl/` | the calibration logic in SystemVerilog |
-| `benches/` | ngspice decks, their post scripts, the switching bench's runner and the logic's command benches |
+| `benches/` | ngspice decks, their post scripts, the switching bench's runner, the runner of the held compression and stack benches with their stored settled starts (`benches/settled/`), and the logic's command benches |
 | `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, and the figures of the switching, compression and calibration benches |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report and the crossings configuration |
+| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report, the crossings configuration, the settled-bias search and the compression sweeps |
 | `doc/` | the design review table, the design notes and pictures of the drawn cells |
