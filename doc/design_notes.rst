@@ -345,7 +345,11 @@ beside the bench in `benches/settled/`, which `tools/settle_bias.py` finds by ho
 restarting from the end of each run or from a limit extrapolated over its last microsecond, until
 no slow node moves by more than 1 mV in 500 ns. The stored voltages are taken at a peak of the
 tone, and the bench's tone starts at its peak. Each held run prints the drift of every slow node
-over its last 500 ns, and rows hold each kind to 3 mV, so a stale start fails.
+over its last 500 ns, and rows hold each kind to 3 mV, so a stale start fails. From its stored
+start the stack bench at ff_1v98_85 drifted by at most 0.21 mV on a gate node, 2.46 mV on a
+p-well and 1.31 mV on a deep n-well; the restart itself kicks the on series p-wells, which
+accounts for most of the 2.46 mV. With the off series common gate node of the stored start moved
+0.2 V (the planted stale start), the p-wells drifted by 25.2 mV and the deep n-wells by 34.9 mV.
 
 Two ngspice traps were met in the search. A `meas avg` window that ends on or near the last time
 point, and any `find` between time points, misread a node that swings by volts by up to tens of

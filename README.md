@@ -42,7 +42,7 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | turn-on after a second edge at 80% of the pulse | <= 250 ns | 51.4 ns | ss_1v62_85 | extracted throw and bypass | switching |
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
-| input 1 dB compression at 2 GHz | >= 20 dBm | 29.96 dBm, read from 20 ns levels | ff_1v98_85 | extracted throw and bypass | compression |
+| input 1 dB compression at 2 GHz | >= 20 dBm | not yet measured from settled bias (the 15 and 24 dBm starts are still to be found) | | extracted throw and bypass | compression |
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
