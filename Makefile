@@ -88,11 +88,12 @@ $(SIGNOFF_RUN)/spec/values.csv:
 	test -f $@
 
 datasheet: venv $(SIGNOFF_RUN)/spec/values.csv
-	$(VENV)/bin/python tools/datasheet.py --run $(SIGNOFF_RUN) --sweeps doc/sweeps.csv --output doc
+	$(VENV)/bin/python tools/datasheet.py --run $(SIGNOFF_RUN) --sweeps doc/sweeps.rst --output doc
 
-sweeps:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# compression from settled bias at every corner and crossing, into doc/sweeps.rst. a corner
+# without stored starts is searched first, which takes tens of minutes a level
+sweeps: venv netlists
+	$(VENV)/bin/python tools/sweeps.py --settle
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | turn-on after a second edge at 80% of the pulse | <= 250 ns | 51.4 ns | ss_1v62_85 | extracted throw and bypass | switching |
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
-| input 1 dB compression at 2 GHz | >= 20 dBm | 29.96 dBm, read from 20 ns levels | ff_1v98_85 | extracted throw and bypass | compression |
+| input 1 dB compression at 2 GHz | >= 20 dBm | not yet measured from settled bias (the 15 and 24 dBm starts are still to be found) | | extracted throw and bypass | compression |
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
@@ -53,8 +53,14 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 The loss stays above its settled value after each edge, because the bypass follower stops a
 rising series gate near VDDH less a threshold and the common gate resistor finishes the edge: 0.27
 to 0.37 dB above it 100 ns after the edge and 0.17 to 0.30 dB 400 ns after it over the corners
-(switching bench). P1dB and the 20 dBm stress figures are still read from a 20 ns staircase,
-before the slow bias nodes settle, and stand in the pending list with the other open items. The
+(switching bench). P1dB is interpolated between the small-signal gain and the gains at the ends
+of runs held at 15, 20 and 24 dBm, each started from node voltages stored in `benches/settled/`
+(found by `tools/settle_bias.py`) and held for 550 ns, whose off common gate nodes, p-wells and
+deep n-wells must move by no more than 3 mV over the last 500 ns. When the gain has not fallen by
+1 dB at 24 dBm, 24 dBm is printed as a lower bound (`ip1db_lower_bound = 1`). The 20 dBm stress
+figures and the second harmonic at 15 dBm come from the same runs. With settled bias the off
+transmit shunt stack's gates rise 0.27 V above their threshold at the peaks of a 20 dBm swing at
+ff_1v98_85 (stack bench), which stands in the pending list with the other open items. The
 calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
 stack pass DRC, LVS and their own rows (throw on-resistance at most 8.14 ohm, bypassed time
 constant at most 32.0 ns with a throw's series gate network as load), and the planted gate
@@ -204,7 +210,7 @@ doc/trsw_cal_flow.png`.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
 | `make model` | the model bench at tt_1v80_27; the fitted parameters are left in `build/model/tt_1v80_27.json` (and as an ngspice model card in `build/model/tt_1v80_27.spice`) for the datasheet |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `signoff run` of the whole macro in `build/signoff/trswitch/` (one is made where there is none) and from the sweeps' table |
-| `make sweeps` | not built yet; it stops with a message and stands in `signoff/pending` |
+| `make sweeps` | the compression bench from settled bias at every corner and crossing, into `doc/sweeps.rst`; a corner without stored settled starts is searched first with `tools/settle_bias.py`, which takes tens of minutes a level |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
 scipy, scikit-rf and, for the datasheet's plots, matplotlib, the logic compiled by Icarus Verilog,
@@ -242,9 +248,9 @@ OPEN`.
 | `flow/` | the OpenROAD flow script for the calibration logic, its configuration and constraints, and its check and timing scripts |
 | `model/` | the Verilog-A model |
 | `xschem/` | symbols of the leaf cells and the whole macro, generated from the cells' SPICE |
-| `benches/` | ngspice decks, their post scripts, the switching and model benches' runners and the logic's command benches |
+| `benches/` | ngspice decks, their post scripts, the runners of the switching and model benches and of the held compression and stack benches with their stored settled starts, and the logic's command benches |
 | `trsw_measures/` | the measures in Python: envelope and turn-on time, tones and harmonics, S-parameters, compression, the figures of the switching, compression, calibration and flow benches, and the model's fits |
 | `tests/` | the measures' tests and inputs, the logic benches and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures (the drawn cells and the routed logic), the bench time report and the crossings configuration |
+| `tools/` | the project's extraction of the drawn throw, its strap resistance, the layout pictures, the bench time report, the crossings configuration, the settled-bias search and the compression sweeps, the symbol writer and the datasheet writer |
 | `doc/` | the design review table, the design notes, and pictures of the drawn cells and the routed logic |
