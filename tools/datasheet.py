@@ -24,6 +24,7 @@ from trsw_measures.waveforms import crossing  # noqa: E402
 
 F0 = 2e9
 CORNERS = ["tt_1v80_27", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_85"]
+COMPRESSION_CORNERS = ["tt_1v80_27", "ff_1v98_85"]
 FIGURE_SIZE = (6.0, 3.6)
 
 # rows of the performance table, in the order a reader looks for them
@@ -207,8 +208,39 @@ def width_plot(run, output):
 
 
 def linearity(run, sweeps, output_folder, run_name):
-    """Compression and second harmonic: the text and its plot."""
-    return "Not yet written."
+    """Gain against input power at the corners the compression bench runs, and the sweeps' table."""
+    figure_, axes = plt.subplots(figsize=FIGURE_SIZE)
+    rows = []
+    for corner, figures in corner_figures(run, "compression", COMPRESSION_CORNERS).items():
+        levels = sorted(float(match.group(1)) for name in figures
+                        if (match := re.fullmatch(r"gain_([0-9.]+)dbm_db", name)))
+        if "gain_small_db" not in figures or not levels:
+            raise SystemExit(f"datasheet: the compression run at {corner} printed no gains")
+        powers = [0.0, *levels]
+        gains = [figures["gain_small_db"], *(figures[f"gain_{level:g}dbm_db"] for level in levels)]
+        axes.plot(powers, gains, marker="o", label=corner)
+        bound = ">= " if figures.get("ip1db_lower_bound") else ""
+        rows.append((corner, f"{figures['gain_small_db']:.3f}", f"{bound}{figures['ip1db_dbm']:.2f}",
+                     f"{figures['hd2_dbc']:.1f}"))
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("gain, ANT to TX (dB)")
+    axes.set_title("Gain from settled bias at each held level")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure_.tight_layout()
+    figure_.savefig(output_folder / "datasheet_gain.png", dpi=90)
+    plt.close(figure_)
+    if not sweeps.is_file():
+        raise SystemExit(f"datasheet: {sweeps} is missing; run make sweeps first")
+    text = table(("Corner", "Small-signal gain (dB)", "Input P1dB (dBm)", "HD2 at 15 dBm (dBc)"), rows)
+    caption = (f"Gain against available input power, transmit throw, each level held from its stored "
+               f"settled bias, extracted throw and bypass ({run_name}, compression bench).")
+    return ("The compression bench holds each level from node voltages stored at settled bias, so "
+            "P1dB comes from a few held levels around compression (0, 15, 20 and 24 dBm) and is "
+            "interpolated between them. A P1dB marked >= lies above the highest held level.\n\n"
+            + text + "\n" + figure("datasheet_gain.png", caption) + "\n"
+            + f"The sweeps' table ({sweeps.name}, written by make sweeps) gives the same figures at "
+            "every corner and crossing, with the runs that are still missing.\n")
 
 
 # the document
