@@ -469,3 +469,26 @@ drains through their overlap capacitance, rise 0.73 to 0.76 V over the same term
 device is 0.22 to 0.27 V over its threshold (-0.268 V of margin on the second). The off receive
 series stack sits at -0.023 V. The earlier figure of -0.031 V took the threshold at the average
 p-well voltage and was read 2 µs from the operating point. No fix has been tried yet.
+
+Restarting the compression bench from a stored state
+----------------------------------------------------
+
+The settled starts of the compression bench were found by continuous runs that moved at most 1 mV
+over their last 500 ns (every level at tt_1v80_27 and ff_1v98_85, tools/settle_bias.py). The
+bench restarts each level from its stored state for 550 ns, and at ff_1v98_85 the off transmit
+shunt's common gate then moved 8.3 mV, its fourth p-well 11.7 mV and the transmit deep n-well
+5.9 mV over the last 500 ns (compression bench). The restart kicks the wells and the kick has not
+decayed within the run, so the compression drift rows stand in the pending list. The gain moves
+far less than the 1 dB that P1dB is read at: -1.12 dB small-signal, -1.15 dB at 15 dBm, -1.29 dB
+at 20 dBm and -1.58 dB at 24 dBm, so P1dB lies above 24 dBm at ff_1v98_85.
+
+Second harmonic from settled bias
+---------------------------------
+
+At 15 dBm from settled bias the transistors give -44.0 dBc at ff_1v98_85 (compression bench),
+against -46.1 dBc from the old 20 ns staircase and -37.2 dBc from the model at the same corner,
+whose off-stack capacitance is fitted with the wells held at 0 V. At the tone's peaks the off
+transmit shunt's p-wells forward-bias by 0.31 to 0.43 V and the off receive series p-wells by
+0.28 to 0.35 V, rising to 0.50 V and 0.42 V at 20 dBm. These junctions conduct a little at the
+peaks and are the likeliest source of the even harmonic, but no run has yet isolated them, and
+no change to the well bias has been tried.

@@ -173,17 +173,21 @@ each case, and says so plainly where that part is not built yet.
      - The stack bench read the off devices at 2 us, before the off common gate nodes settled,
        and took the threshold at the average p-well voltage.
      - off_stack_threshold may pass while the device conducts
-     - Not finished: benches that start from settled node voltages, with drift rows, are under
-       way.
-     - stack bench (row off_stack_threshold, still on the 2 us hold); the settled bench stands in
-       the pending list
+     - The stack and compression benches hold each level from node voltages stored at settled bias
+       beside the bench (benches/settled, with the command that found them), print the drift of
+       every slow node over their last 500 ns, and judge each off device at every instant with the
+       threshold at that instant's body bias. The settled figure misses: -0.268 V at ff_1v98_85.
+     - stack bench (rows off_stack_threshold and stack_drift_*, the planted stale start); the
+       threshold stands in the pending list with its figure
    * - V5
      - The compression bench held each level for 20 ns, so P1dB and the 20 dBm stress rows were
        transient figures.
      - P1dB judged unsettled
-     - Not finished, as for V4.
-     - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress, still on
-       the 20 ns staircase); the settled bench stands in the pending list
+     - P1dB is interpolated between the small-signal gain and levels held at 15, 20 and 24 dBm from
+       settled bias, and the stress rows are read at the end of the 20 dBm hold. The held runs'
+       drift rows still miss, because the restart kicks the wells (pending, with figures).
+     - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress and
+       compression_drift_*); `make sweeps`
    * - V6
      - The schematic left 0.092 dB of loss margin, and the straps of a drawn throw were estimated
        at 1.5 to 3 ohm.
