@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,15 +8,11 @@ import numpy as np
 
 from trsw_measures import MeasureError, read_table, whole_period_mean
 
+from switching_run import SPICEINIT, simulate
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SETTLED = BENCHES / "settled"
-
-# the same settings that signoff gives its own decks
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
-FAILURES = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted)",
-                      re.IGNORECASE | re.MULTILINE)
 
 PERIOD = 0.5e-9
 HOLD = 550e-9
@@ -84,19 +79,6 @@ def deck(bench, folder, name, level, start=None, hold=None, control=None):
     path.write_text(f"{title}\n.include {header}\n.include {netlist}\n{circuit}\n{control}")
     return path
 
-
-def simulate(path):
-    """Run one deck in batch mode in its folder, and fail on any error that ngspice reports."""
-    log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    problem = FAILURES.search(text)
-    if result.returncode != 0 or problem:
-        reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
-        raise MeasureError(f"{path.name}: {reason} (see {log})")
-    return text
 
 
 # held runs of the bench

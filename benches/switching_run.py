@@ -46,6 +46,7 @@ def simulate(path):
     if result.returncode != 0 or problem:
         reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
         raise MeasureError(f"{path.name}: {reason} (see {log})")
+    return text
 
 
 def calibrated_pulse(folder):
