@@ -79,19 +79,26 @@ def worst(row, entries):
 
 
 def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if "min" in row:
-        parts.append(f">= {row['min']:g}")
+        parts.append(f">= {row['min']:g}{unit}")
     if "max" in row:
-        parts.append(f"<= {row['max']:g}")
+        parts.append(f"<= {row['max']:g}{unit}")
     text = " and ".join(parts)
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-def source_text(name, netlist):
-    if name in ("model_agreement", "hd2_stretch"):
+# benches that carry the drawn throw and bypass stack: the throw on its extraction, the bypass stack
+# on Magic's netlist, every other block as its schematic
+DRAWN_BENCHES = {"switching", "sparam", "compression", "stack", "static"}
+
+
+def source_text(row):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
         return "model, parameters from block runs"
-    return {"schematic": "schematic", "extracted": "extracted throw and bypass"}.get(netlist, netlist)
+    return "extracted throw and bypass" if bench in DRAWN_BENCHES else "schematic"
 
 
 def log_figures(path):
@@ -273,7 +280,9 @@ def figure(name, caption):
     return f".. figure:: {name}\n   :width: 90%\n\n   {caption}\n"
 
 
-def performance(values, rows, run_name):
+def performance(values, rows, run_name, run):
+    bounded = any(figures.get("ip1db_lower_bound") for figures in corner_figures(run, "compression",
+                                                                                  COMPRESSION_CORNERS).values())
     records = []
     for name, label in TABLE:
         row = rows.get(name)
@@ -284,8 +293,10 @@ def performance(values, rows, run_name):
             records.append((label, limit_text(row), "not measured", "", "", run_name))
             continue
         where, value, unit, netlist = worst(row, entries)
-        records.append((label, limit_text(row), f"{value:.4g} {unit}".strip(), where,
-                        source_text(name, netlist), run_name))
+        text = f"{value:.4g} {unit}".strip()
+        if name == "p1db" and bounded:
+            text = f">= {text} (the highest held level)"
+        records.append((label, limit_text(row), text, where, source_text(row), run_name))
     return table(("Parameter", "Limit", "Worst", "Where", "Source", "Run"), records)
 
 
@@ -304,7 +315,7 @@ def write(run, sweeps, output_folder):
         settle_text=settle_text(run),
         linearity=linearity(run, sweeps, output_folder, run_name),
         ports=table(("Port", "Direction", "Level", "Function"), PORTS),
-        performance=performance(values, rows, run_name),
+        performance=performance(values, rows, run_name, run),
         run=run_name,
         worst_corner=worst_corner,
         turn_on=figure("datasheet_turn_on.png", f"RF envelopes after each control edge at {worst_corner}, "
@@ -356,7 +367,9 @@ Switching
 
 {turn_on}
 The loss stays above its settled value for a while after each edge, because the bypass follower stops
-a rising series gate near VDDH less a threshold and the common gate resistor finishes the edge.
+a rising series gate near VDDH less a threshold and the common gate resistor finishes the edge. The
+model carries the same follower top and common resistor, so it reproduces the slow tail.
+
 {settle_text}
 
 Frequency response

@@ -27,8 +27,9 @@ scaled replica of the bypassed gate network, and then stops its clock.
 
 ## Results
 
-The figures below come from `signoff run` and `signoff sim` of the benches in `signoff/`, run by
-the project on 2026-12-21, and give the worst of the four corners of the locked rows. The throw
+The figures below come from `signoff run` of `signoff/trswitch.toml` on a clean clone on
+2026-12-21, and give the worst of the four corners of the locked rows. `doc/datasheet.rst`, with
+its plots, was written from the same run by `make datasheet`. The throw
 and the bypass stack are drawn: the throw is simulated on the project's extraction (fingers
 merged, Magic's linear well capacitance left to the junction leaves) and the bypass stack on
 Magic's own netlist, which counts its wells twice. The extraction is capacitance only, so the
@@ -42,13 +43,16 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | turn-on after a second edge at 80% of the pulse | <= 250 ns | 51.4 ns | ss_1v62_85 | extracted throw and bypass | switching |
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
-| input 1 dB compression at 2 GHz | >= 20 dBm | not yet measured from settled bias (the 15 and 24 dBm starts are still to be found) | | extracted throw and bypass | compression |
+| input 1 dB compression at 2 GHz | >= 20 dBm | above 24 dBm (gain 0.46 dB down at 24 dBm) | ff_1v98_85 | extracted throw and bypass, settled bias | compression |
+| second harmonic at 15 dBm, transistors | | -43.6 dBc | tt_1v80_27 | extracted throw and bypass, settled bias | compression |
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
+| comparator decision error in time | within 0.08 ns (3 sigma at the slow corners) | 0.034 ns (3 sigma 0.077 ns) | ss_1v62_m40 | schematic | decision |
 | static current, both supplies, IBIAS counted | <= 20 uA | 3.24 uA | tt_1v80_27 | schematic | static |
 | model turn-on against the transistors' | <= 15% | 9.05% | tt_1v80_27 | model, and extracted throw and bypass | model |
-| second harmonic at 15 dBm | stretch <= -55 dBc | -36.99 dBc, missed | tt_1v80_27 | model | model |
+| second harmonic at 15 dBm, model | stretch <= -55 dBc | -36.99 dBc, missed | tt_1v80_27 | model | model |
+| calibration logic, routed | no violations, no negative slack with a 5% derate | 0 violations, setup slack 9.39 ns, hold slack 0.080 ns | fast corner (hold) | OpenROAD flow | flow |
 
 The loss stays above its settled value after each edge, because the bypass follower stops a
 rising series gate near VDDH less a threshold and the common gate resistor finishes the edge: 0.27
@@ -58,7 +62,9 @@ of runs held at 15, 20 and 24 dBm, each started from node voltages stored in `be
 (found by `tools/settle_bias.py`) and held for 550 ns, whose off common gate nodes, p-wells and
 deep n-wells must move by no more than 3 mV over the last 500 ns. When the gain has not fallen by
 1 dB at 24 dBm, 24 dBm is printed as a lower bound (`ip1db_lower_bound = 1`). The 20 dBm stress
-figures and the second harmonic at 15 dBm come from the same runs. With settled bias the off
+figures and the second harmonic at 15 dBm come from the same runs. The held runs still move by
+up to 20 mV over their last 500 ns, because the restart from a stored state kicks the wells, so
+the compression drift rows stand in the pending list. With settled bias the off
 transmit shunt stack's gates rise 0.27 V above their threshold at the peaks of a 20 dBm swing at
 ff_1v98_85 (stack bench), which stands in the pending list with the other open items. The
 calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
