@@ -492,3 +492,12 @@ transmit shunt's p-wells forward-bias by 0.31 to 0.43 V and the off receive seri
 0.28 to 0.35 V, rising to 0.50 V and 0.42 V at 20 dBm. These junctions conduct a little at the
 peaks and are the likeliest source of the even harmonic, but no run has yet isolated them, and
 no change to the well bias has been tried.
+
+Bench times on a loaded host
+----------------------------
+
+In the clean run of 2026-12-21, `signoff run` ran about eight simulations at once on the 8-core
+host, beside one compression sweep. The switching bench then took 610 to 640 s at each corner,
+over half of its 16 minutes, and the compression bench 405 to 425 s, over half of the 10 minutes
+it had then (now 16). The calibration, static, one-shot and flow benches came within 10% of half
+their limits. No bench timed out. Their times on an idle host were not measured in that run.
