@@ -500,4 +500,7 @@ In the clean run of 2026-12-21, `signoff run` ran about eight simulations at onc
 host, beside one compression sweep. The switching bench then took 610 to 640 s at each corner,
 over half of its 16 minutes, and the compression bench 405 to 425 s, over half of the 10 minutes
 it had then (now 16). The calibration, static, one-shot and flow benches came within 10% of half
-their limits. No bench timed out. Their times on an idle host were not measured in that run.
+their limits. No bench timed out. On the idle host afterwards the switching bench took 9.5 min at
+tt_1v80_27 (5.1 min of it in the whole-switch run, 1.5 min in the receive run and 1.3 min in each
+retrigger run), so it misses its 8-minute goal, and its time-out of 16 minutes has little margin
+on a loaded host. The whole-switch run is where time is to be won next.
