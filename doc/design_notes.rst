@@ -502,5 +502,5 @@ over half of its 16 minutes, and the compression bench 405 to 425 s, over half o
 it had then (now 16). The calibration, static, one-shot and flow benches came within 10% of half
 their limits. No bench timed out. On the idle host afterwards the switching bench took 9.5 min at
 tt_1v80_27 (5.1 min of it in the whole-switch run, 1.5 min in the receive run and 1.3 min in each
-retrigger run), so it misses its 8-minute goal, and its time-out of 16 minutes has little margin
-on a loaded host. The whole-switch run is where time is to be won next.
+retrigger run), so it misses its 8-minute goal. Its time-out is now 20 minutes, to keep it under half on an idle
+host and to leave margin on a loaded one. The whole-switch run is where time is to be won next.
