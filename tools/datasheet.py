@@ -135,6 +135,12 @@ def settle_text(run):
 
 # plots
 
+def save(plot, output):
+    plot.tight_layout()
+    plot.savefig(output, dpi=90)
+    plt.close(plot)
+
+
 def turn_on_plot(run, corner, output):
     """Normalised RF envelopes of both throws after their control edges."""
     folder = run / "spec" / "switching" / corner
@@ -164,9 +170,7 @@ def turn_on_plot(run, corner, output):
     axes.set_title(f"Turn-on, {corner}")
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    save(figure, output)
 
 
 def sparam_plot(run, output):
@@ -186,15 +190,13 @@ def sparam_plot(run, output):
         axes.set_xlabel("frequency (GHz)")
         axes.grid(alpha=0.3)
     isolation_axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    save(figure, output)
 
 
 def width_plot(run, output):
     """One-shot width against code beside the replica's settling time, at every corner."""
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for index, corner in enumerate(CORNERS):
+    for corner in CORNERS:
         widths = log_figures(run / "spec" / "oneshot" / corner / "run.log")
         codes = [code for code in range(32) if f"width_code{code}" in widths]
         if len(codes) != 32:
@@ -209,14 +211,12 @@ def width_plot(run, output):
     axes.set_title("One-shot width, and replica settling time (dashed)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    save(figure, output)
 
 
 def linearity(run, sweeps, output_folder, run_name):
     """Gain against input power at the corners the compression bench runs, and the sweeps' table."""
-    figure_, axes = plt.subplots(figsize=FIGURE_SIZE)
+    plot, axes = plt.subplots(figsize=FIGURE_SIZE)
     rows = []
     for corner, figures in corner_figures(run, "compression", COMPRESSION_CORNERS).items():
         levels = sorted(float(match.group(1)) for name in figures
@@ -234,9 +234,7 @@ def linearity(run, sweeps, output_folder, run_name):
     axes.set_title("Gain from settled bias at each held level")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure_.tight_layout()
-    figure_.savefig(output_folder / "datasheet_gain.png", dpi=90)
-    plt.close(figure_)
+    save(plot, output_folder / "datasheet_gain.png")
     if not sweeps.is_file():
         raise SystemExit(f"datasheet: {sweeps} is missing; run make sweeps first")
     text = table(("Corner", "Small-signal gain (dB)", "Input P1dB (dBm)", "HD2 at 15 dBm (dBc)"), rows)
