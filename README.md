@@ -242,7 +242,8 @@ samples where a row asks for them, plus the planted faults. `signoff/trsw_throw.
 alone) with its own planted fault. Each run ends with its verdict, the whole macro's last, and
 only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are
 not built yet, stand in `signoff/pending` with their figures and reasons, which gives `SIGNOFF
-OPEN`.
+OPEN`. The clean run of 2026-12-21 ended with `SIGNOFF PASS` for the throw and the bypass stack
+and `SIGNOFF OPEN` for the whole macro, with every planted fault caught.
 
 ## Layout of the repository
 
