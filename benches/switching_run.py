@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trsw_measures import MeasureError, crossing, read_switching, settled_bit, settled_code
@@ -20,10 +21,15 @@ FAILURES = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*simu
 RETRIGGER_SHARE = 0.8
 
 
-def deck(template, folder, name, params=None):
-    """Write a deck from a bench template, with the corner's header and netlist and set parameters."""
+def deck(template, folder, name, params=None, output=None):
+    """Write a deck from a bench template, with the corner's header and netlist, set parameters
+    and, if given, its one table renamed."""
     title, body = (BENCHES / template).read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
+    if output:
+        body, count = re.subn(r"^wrdata \S+", f"wrdata {output}", body, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasureError(f"{template} has no single wrdata line")
     for parameter, value in (params or {}).items():
         body, count = re.subn(rf"^\.param {parameter}=.*$", f".param {parameter}={value}", body, flags=re.MULTILINE)
         if count != 1:
@@ -67,9 +73,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
-    # whole switch with the logic, then the settled and held-bypass core
-    simulate(deck("switching.sp", folder, "switching_run.sp"))
-    simulate(deck("switching_reference.sp", folder, "reference_run.sp"))
+    # whole switch with the logic, beside the settled and held-bypass core
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = [pool.submit(simulate, deck("switching.sp", folder, "switching_run.sp")),
+                 pool.submit(simulate, deck("switching_reference.sp", folder, "reference_run.sp"))]
+        for run in first:
+            run.result()
 
     # the core and the one-shot at the settled code: receive on from a settled transmit state, and
     # a second control edge late in the calibrated pulse into each throw
@@ -80,9 +89,12 @@ def main():
         "retrigger_rx": {"initial": 0, "second": f"{second:.4e}", "rf_tx": 0, "stop": f"{second + 300e-9:.4e}"},
         "retrigger_tx": {"initial": 1, "second": f"{second:.4e}", "rf_tx": 1, "stop": f"{second + 300e-9:.4e}"},
     }
-    for name, params in runs.items():
-        simulate(deck("switching_edges.sp", folder, f"{name}_run.sp", {"code": code, **params}))
-        os.replace(folder / "edges.txt", folder / f"{name}.txt")
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        edges = [pool.submit(simulate, deck("switching_edges.sp", folder, f"{name}_run.sp", {"code": code, **params},
+                                            f"{name}.txt"))
+                 for name, params in runs.items()]
+        for run in edges:
+            run.result()
 
     post = subprocess.run([sys.executable, str(BENCHES / "switching_post.py")], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
