@@ -32,6 +32,8 @@ XRG ant_g rf_g gs_g gsc_g gh_g ghc_g vddh 0 trsw_throw_with_wells
 VHALF18 half18 0 {vdd/2}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vddh half18 ctrl step xcore.ctrl_h xcore.ctrl_hb
 + xcore.xthtx.xdrawn.gs1 xcore.xthtx.xdrawn.gs4 xcore.xthtx.xdrawn.gh1 xcore.xthtx.xdrawn.gh4
 + xcore.xthrx.xdrawn.gs1 xcore.xthrx.xdrawn.gs4 xcore.xthrx.xdrawn.gh1 xcore.xthrx.xdrawn.gh4
@@ -40,6 +42,7 @@ save vddh half18 ctrl step xcore.ctrl_h xcore.ctrl_hb
 * bypass held on: the transmit series and receive shunt gates rise to the followers' top, the
 * receive series and transmit shunt gates fall through the bypass
 tran 0.2n $&stop_time 0 0.5n
+wrdata model_gates_drive.txt xcore.ctrl_hb
 let vh = v(vddh)[0]
 let half18 = v(half18)[0]
 let halfh = 0.5 * vh
@@ -75,6 +78,7 @@ meas tran rgcg_shunt trig v(step) val=$&halfh rise=1 targ v(xrg.xdrawn.gh1) val=
 if t_drive > 0 & t_drive_b > 0 & t_ctrl > 0 & fall1 > 0 & fall4 > 0 & shunt_fall1 > 0 & shunt_fall4 > 0
   if held1 > 0 & held4 > 0 & shunt_held1 > 0 & shunt_held4 > 0 & rgcg_series > 0 & rgcg_shunt > 0
     let vddh_v = vh
+    let drive_edge_ns = 1e9 * t_drive_b
     let ls_rise_ns = 1e9 * (t_drive - t_ctrl)
     let ls_fall_ns = 1e9 * (t_drive_b - t_ctrl)
     let series_fall_ns = 1e9 * ((fall1 + fall4 + abs(fall1 - fall4)) / 2 - t_drive_b)
@@ -83,7 +87,7 @@ if t_drive > 0 & t_drive_b > 0 & t_ctrl > 0 & fall1 > 0 & fall4 > 0 & shunt_fall
     let shunt_held_v = (shunt_held1 + shunt_held4 - abs(shunt_held1 - shunt_held4)) / 2
     let series_gate_ns = 1e9 * rgcg_series
     let shunt_gate_ns = 1e9 * rgcg_shunt
-    print vddh_v ls_rise_ns ls_fall_ns series_fall_ns shunt_fall_ns series_held_v shunt_held_v series_gate_ns shunt_gate_ns
+    print vddh_v drive_edge_ns ls_rise_ns ls_fall_ns series_fall_ns shunt_fall_ns series_held_v shunt_held_v series_gate_ns shunt_gate_ns
   end
 end
 

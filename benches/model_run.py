@@ -31,8 +31,8 @@ MODEL_PARAMETERS = [
     "series_k", "series_vth", "series_n", "series_theta",
     "shunt_k", "shunt_vth", "shunt_n", "shunt_theta",
     "series_c0", "series_c1", "series_c2", "ant_c0", "ant_c1", "ant_c2", "port_c0", "port_c1", "port_c2",
-    "series_tau_common", "series_tau_bypassed", "series_tau_gate",
-    "shunt_tau_common", "shunt_tau_bypassed", "shunt_tau_gate",
+    "series_tau_drive", "series_tau_common", "series_tau_bypassed", "series_tau_gate",
+    "shunt_tau_drive", "shunt_tau_common", "shunt_tau_bypassed", "shunt_tau_gate",
     "series_follower_vth", "shunt_follower_vth",
     "width0", "width_step", "settle",
 ]
@@ -69,14 +69,22 @@ def throw_parameters(folder):
 
 
 def gate_parameters(folder):
-    names = ["vddh_v", "ls_rise_ns", "ls_fall_ns", "series_fall_ns", "shunt_fall_ns", "series_held_v",
-             "shunt_held_v", "series_gate_ns", "shunt_gate_ns", "series_common_ns", "shunt_common_ns"]
+    names = ["vddh_v", "drive_edge_ns", "ls_rise_ns", "ls_fall_ns", "series_fall_ns", "shunt_fall_ns",
+             "series_held_v", "shunt_held_v", "series_gate_ns", "shunt_gate_ns", "series_common_ns",
+             "shunt_common_ns"]
     figures = read_figures(folder / "model_gates.log", names)
     vddh = figures["vddh_v"]
     parameters = {"ls_rise": 1e-9 * figures["ls_rise_ns"], "ls_fall": 1e-9 * figures["ls_fall_ns"]}
+
+    # the level shifter's output over the bypassed falls, timed from its edge
+    drive = read_table(folder / "model_gates_drive.txt", ["xcore.ctrl_hb"], min_rows=100)
+    drive_time = drive["time"] - 1e-9 * figures["drive_edge_ns"]
+
     for branch in ("series", "shunt"):
         fit = fit_gate_network(vddh, 1e-9 * figures[f"{branch}_gate_ns"], 1e-9 * figures[f"{branch}_common_ns"],
-                               1e-9 * figures[f"{branch}_fall_ns"], figures[f"{branch}_held_v"])
+                               1e-9 * figures[f"{branch}_fall_ns"], figures[f"{branch}_held_v"], drive_time,
+                               drive["xcore.ctrl_hb"])
+        parameters[f"{branch}_tau_drive"] = fit["tau_drive"]
         parameters[f"{branch}_tau_common"] = fit["tau_common"]
         parameters[f"{branch}_tau_bypassed"] = fit["tau_bypassed"]
         parameters[f"{branch}_tau_gate"] = fit["tau_gate"]
@@ -164,6 +172,8 @@ def report(folder, parameters, level):
     print(f"code = {code}")
     print(f"bypassed_tau_ns = {1e9 * parameters['series_tau_bypassed']:.3f}")
     print(f"shunt_bypassed_tau_ns = {1e9 * parameters['shunt_tau_bypassed']:.3f}")
+    print(f"drive_tau_ns = {1e9 * parameters['series_tau_drive']:.3f}")
+    print(f"shunt_drive_tau_ns = {1e9 * parameters['shunt_tau_drive']:.3f}")
     print(f"width_ns = {1e9 * (parameters['width0'] + code * parameters['width_step']):.3f}")
     print(f"settle_ns = {1e9 * parameters['settle']:.3f}")
 

@@ -8,7 +8,7 @@ module trsw_spdt(ant, tx, rx, ctrl, vdd18, vddh);
     inout ant, tx, rx, ctrl, vdd18, vddh;
     electrical ant, tx, rx, ctrl, vdd18, vddh;
     electrical lag_drive, lag_drive_b, lag1, lag2, ramp, lag_enable;
-    electrical gsc_tx, gs_tx, ghc_tx, gh_tx, gsc_rx, gs_rx, ghc_rx, gh_rx;
+    electrical gsd_tx, gsc_tx, gs_tx, ghd_tx, ghc_tx, gh_tx, gsd_rx, gsc_rx, gs_rx, ghd_rx, ghc_rx, gh_rx;
 
     // level shifters: delay to a rising and to a falling output
     parameter real ls_rise = 7e-9 from (0:inf);
@@ -36,12 +36,14 @@ module trsw_spdt(ant, tx, rx, ctrl, vdd18, vddh);
     parameter real port_c1 = 0;
     parameter real port_c2 = 0;
 
-    // gate networks: common resistor, bypassed and per-gate time constants
+    // gate networks: level shifter output, common resistor, bypassed and per-gate time constants
+    parameter real series_tau_drive = 20e-9 from (0:inf);
+    parameter real shunt_tau_drive = 20e-9 from (0:inf);
     parameter real series_tau_common = 1.4e-6 from (0:inf);
-    parameter real series_tau_bypassed = 25e-9 from (0:inf);
+    parameter real series_tau_bypassed = 15e-9 from (0:inf);
     parameter real series_tau_gate = 6e-9 from (0:inf);
     parameter real shunt_tau_common = 1.3e-6 from (0:inf);
-    parameter real shunt_tau_bypassed = 10e-9 from (0:inf);
+    parameter real shunt_tau_bypassed = 6e-9 from (0:inf);
     parameter real shunt_tau_gate = 12e-9 from (0:inf);
 
     // follower: a rising gate stops at VDDH less this threshold while bypassed
@@ -163,29 +165,39 @@ module trsw_spdt(ant, tx, rx, ctrl, vdd18, vddh);
         I(lag_enable) <+ ddt(1e-12 * V(lag_enable));
         enable = sigmoid((V(lag_enable) - 0.5) / 0.03);
 
-        // gate networks: common resistor, bypass follower, per-gate resistor, gate capacitance
+        // gate networks: level shifter output resistance, common resistor, bypass follower,
+        // per-gate resistor, gate capacitance. each network has its own copy of the output
+        // resistance, fitted with the load of both networks on that output
         top = vh - series_follower_vth;
-        I(gsc_tx) <+ (V(gsc_tx) - drive) * `CNORM / series_tau_common;
-        I(gsc_tx) <+ -enable * (clipped(drive, top) - clipped(V(gsc_tx), top)) * `CNORM / series_tau_bypassed;
+        I(gsd_tx) <+ (V(gsd_tx) - drive) * `CNORM / series_tau_drive;
+        I(gsd_tx) <+ ddt(0.01 * `CNORM * V(gsd_tx));
+        I(gsd_tx, gsc_tx) <+ V(gsd_tx, gsc_tx) * `CNORM / series_tau_common;
+        I(gsd_tx, gsc_tx) <+ enable * (clipped(V(gsd_tx), top) - clipped(V(gsc_tx), top)) * `CNORM / series_tau_bypassed;
         I(gsc_tx, gs_tx) <+ V(gsc_tx, gs_tx) * `CNORM / series_tau_gate;
         I(gsc_tx) <+ ddt(0.01 * `CNORM * V(gsc_tx));
         I(gs_tx) <+ ddt(`CNORM * V(gs_tx));
 
-        I(gsc_rx) <+ (V(gsc_rx) - drive_b) * `CNORM / series_tau_common;
-        I(gsc_rx) <+ -enable * (clipped(drive_b, top) - clipped(V(gsc_rx), top)) * `CNORM / series_tau_bypassed;
+        I(gsd_rx) <+ (V(gsd_rx) - drive_b) * `CNORM / series_tau_drive;
+        I(gsd_rx) <+ ddt(0.01 * `CNORM * V(gsd_rx));
+        I(gsd_rx, gsc_rx) <+ V(gsd_rx, gsc_rx) * `CNORM / series_tau_common;
+        I(gsd_rx, gsc_rx) <+ enable * (clipped(V(gsd_rx), top) - clipped(V(gsc_rx), top)) * `CNORM / series_tau_bypassed;
         I(gsc_rx, gs_rx) <+ V(gsc_rx, gs_rx) * `CNORM / series_tau_gate;
         I(gsc_rx) <+ ddt(0.01 * `CNORM * V(gsc_rx));
         I(gs_rx) <+ ddt(`CNORM * V(gs_rx));
 
         top = vh - shunt_follower_vth;
-        I(ghc_tx) <+ (V(ghc_tx) - drive_b) * `CNORM / shunt_tau_common;
-        I(ghc_tx) <+ -enable * (clipped(drive_b, top) - clipped(V(ghc_tx), top)) * `CNORM / shunt_tau_bypassed;
+        I(ghd_tx) <+ (V(ghd_tx) - drive_b) * `CNORM / shunt_tau_drive;
+        I(ghd_tx) <+ ddt(0.01 * `CNORM * V(ghd_tx));
+        I(ghd_tx, ghc_tx) <+ V(ghd_tx, ghc_tx) * `CNORM / shunt_tau_common;
+        I(ghd_tx, ghc_tx) <+ enable * (clipped(V(ghd_tx), top) - clipped(V(ghc_tx), top)) * `CNORM / shunt_tau_bypassed;
         I(ghc_tx, gh_tx) <+ V(ghc_tx, gh_tx) * `CNORM / shunt_tau_gate;
         I(ghc_tx) <+ ddt(0.01 * `CNORM * V(ghc_tx));
         I(gh_tx) <+ ddt(`CNORM * V(gh_tx));
 
-        I(ghc_rx) <+ (V(ghc_rx) - drive) * `CNORM / shunt_tau_common;
-        I(ghc_rx) <+ -enable * (clipped(drive, top) - clipped(V(ghc_rx), top)) * `CNORM / shunt_tau_bypassed;
+        I(ghd_rx) <+ (V(ghd_rx) - drive) * `CNORM / shunt_tau_drive;
+        I(ghd_rx) <+ ddt(0.01 * `CNORM * V(ghd_rx));
+        I(ghd_rx, ghc_rx) <+ V(ghd_rx, ghc_rx) * `CNORM / shunt_tau_common;
+        I(ghd_rx, ghc_rx) <+ enable * (clipped(V(ghd_rx), top) - clipped(V(ghc_rx), top)) * `CNORM / shunt_tau_bypassed;
         I(ghc_rx, gh_rx) <+ V(ghc_rx, gh_rx) * `CNORM / shunt_tau_gate;
         I(ghc_rx) <+ ddt(0.01 * `CNORM * V(ghc_rx));
         I(gh_rx) <+ ddt(`CNORM * V(gh_rx));

@@ -17,7 +17,7 @@ GATE_V = np.array([0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.3, 1.8, 2.5, VDDH])
 BIAS_G = 5e-6
 CHANNEL = {"k": 0.135, "vth": 0.86, "n": 0.053, "theta": 0.40}
 
-GATE = {"tau_common": 1.46e-6, "tau_bypassed": 28e-9, "tau_gate": 6e-9, "follower_vth": 0.68}
+GATE = {"tau_drive": 18e-9, "tau_common": 1.46e-6, "tau_bypassed": 12e-9, "tau_gate": 6e-9, "follower_vth": 0.68}
 
 
 # figures printed by a deck
@@ -128,38 +128,74 @@ def test_no_code_long_enough_fails():
 # gate networks
 
 def figures_of(gate):
-    """The block figures that a gate network with these time constants gives."""
+    """The block figures that a gate network with these time constants gives, timed from its step."""
     taus = (gate["tau_common"], gate["tau_bypassed"], gate["tau_gate"])
     time = np.linspace(0.0, 4e-6, 40001)
-    rise = gate_response(VDDH, VDDH, taus[0], 1.0, taus[2], 0.0, 0.0, time)
+    rise = gate_response(VDDH, VDDH, taus[0], 1.0, taus[2], 0.0, 0.0, time, gate["tau_drive"])
     fall_time = np.linspace(0.0, 300e-9, 30001)
-    fall = gate_response(0.0, VDDH, *taus, gate["follower_vth"], 1.0, fall_time)
-    held = gate_response(VDDH, VDDH, *taus, gate["follower_vth"], 1.0, np.linspace(0.0, 300e-9, 601))[-1]
+    drive, _, fall = gate_response(0.0, VDDH, *taus, gate["follower_vth"], 1.0, fall_time, gate["tau_drive"],
+                                   nodes=True)
+    held = gate_response(VDDH, VDDH, *taus, gate["follower_vth"], 1.0, np.linspace(0.0, 300e-9, 601),
+                         gate["tau_drive"])[-1]
     return {
         "common_rise": float(np.interp(0.632 * VDDH, rise, time)),
         "bypassed_fall": float(np.interp(-0.368 * VDDH, -fall, fall_time)),
         "held": float(held),
+        "drive_time": fall_time[::10],
+        "drive_v": drive[::10],
     }
+
+
+def fit_figures(gate, figures):
+    return fit_gate_network(VDDH, gate["tau_gate"], figures["common_rise"], figures["bypassed_fall"],
+                            figures["held"], figures["drive_time"], figures["drive_v"])
 
 
 @pytest.mark.parametrize("scale", [1.0, 2.0])
 def test_gate_network_recovered(scale):
     gate = dict(GATE, tau_bypassed=scale * GATE["tau_bypassed"])
-    figures = figures_of(gate)
-    fit = fit_gate_network(VDDH, gate["tau_gate"], figures["common_rise"], figures["bypassed_fall"], figures["held"])
+    fit = fit_figures(gate, figures_of(gate))
     assert fit["tau_bypassed"] == pytest.approx(gate["tau_bypassed"], rel=0.01)
+    assert fit["tau_drive"] == pytest.approx(gate["tau_drive"], rel=0.01)
     assert fit["tau_common"] == pytest.approx(gate["tau_common"], rel=0.01)
     assert fit["follower_vth"] == pytest.approx(gate["follower_vth"], abs=0.01)
 
 
+def test_weaker_drive_leaves_bypassed_constant():
+    figures = figures_of(GATE)
+    weak = dict(GATE, tau_drive=2.0 * GATE["tau_drive"])
+    weak_figures = figures_of(weak)
+    assert weak_figures["bypassed_fall"] > figures["bypassed_fall"] + 10e-9
+    fit = fit_figures(weak, weak_figures)
+    assert fit["tau_bypassed"] == pytest.approx(GATE["tau_bypassed"], rel=0.01)
+    assert fit["tau_drive"] == pytest.approx(weak["tau_drive"], rel=0.01)
+
+
 def test_gate_network_fall_slower_than_common_fails():
+    figures = figures_of(GATE)
     with pytest.raises(MeasureError):
-        fit_gate_network(VDDH, 6e-9, 30e-9, 40e-9, 2.6)
+        fit_gate_network(VDDH, 6e-9, 30e-9, 40e-9, 2.6, figures["drive_time"], figures["drive_v"])
 
 
 def test_gate_network_held_above_vddh_fails():
+    figures = figures_of(GATE)
     with pytest.raises(MeasureError):
-        fit_gate_network(VDDH, 6e-9, 1.4e-6, 34e-9, 3.4)
+        fit_gate_network(VDDH, 6e-9, 1.4e-6, 34e-9, 3.4, figures["drive_time"], figures["drive_v"])
+
+
+@pytest.mark.parametrize("damage", ["short", "starts_low", "nan"])
+def test_gate_network_garbled_drive_fails(damage):
+    figures = figures_of(GATE)
+    drive_time, drive_v = figures["drive_time"].copy(), figures["drive_v"].copy()
+    if damage == "short":
+        drive_time, drive_v = drive_time[:50], drive_v[:50]
+    elif damage == "starts_low":
+        drive_v = drive_v - 1.0
+    else:
+        drive_v[20] = math.nan
+    with pytest.raises(MeasureError):
+        fit_gate_network(VDDH, GATE["tau_gate"], figures["common_rise"], figures["bypassed_fall"], figures["held"],
+                         drive_time, drive_v)
 
 
 # loss settling

@@ -159,53 +159,94 @@ def calibrated_code(width0, step, settle):
 
 
 def _clipped(v, top):
-    return top - softplus(top - v, CLIP_SMOOTHING)
+    # scalar form: the solver calls this a million times in a fit
+    scaled = (top - v) / CLIP_SMOOTHING
+    if scaled > 40.0:
+        return v
+    return top - CLIP_SMOOTHING * math.log1p(math.exp(scaled))
 
 
-def gate_response(drive, vddh, tau_common, tau_bypassed, tau_gate, follower_vth, enable, times):
-    """The model's gate voltage at the given times after the drive steps to `drive` at 0 s.
-
-    The gate starts at the other rail (VDDH for a drive to 0 V, else 0 V). Times are in s.
-    """
-    times = np.asarray(times, dtype=float)
-    start = vddh if drive == 0.0 else 0.0
+def _solve(drive, vddh, tau_common, tau_bypassed, tau_gate, follower_vth, enable, end, tau_drive,
+           times=None, events=None):
     top = vddh - follower_vth
-    common_c = COMMON_SHARE
+    stepped = np.isscalar(drive)
+    if stepped:
+        level = float(drive)
+        start = vddh if level == 0.0 else 0.0
+        origin = 0.0
+        max_step = tau_gate / 5.0
+        if not tau_drive > 0.0:
+            raise MeasureError("a stepped drive needs a positive drive time constant")
+    else:
+        table_time, table_v = (np.asarray(values, dtype=float) for values in drive)
+        start = float(table_v[0])
+        origin = float(table_time[0])
+        max_step = min(tau_gate / 5.0, 0.5e-9)
 
-    def slope(_, state):
-        common, gate = state
-        bypass = enable * (_clipped(drive, top) - _clipped(common, top)) / tau_bypassed
-        into_common = (drive - common) / tau_common + bypass - (common - gate) / tau_gate
-        return [into_common / common_c, (common - gate) / tau_gate]
+    def slope(time, state):
+        if stepped:
+            source, common, gate = state
+        else:
+            common, gate = state
+            source = float(np.interp(time, table_time, table_v))
+        bypass = enable * (_clipped(source, top) - _clipped(common, top)) / tau_bypassed
+        into_common = (source - common) / tau_common + bypass - (common - gate) / tau_gate
+        rates = [into_common / COMMON_SHARE, (common - gate) / tau_gate]
+        if stepped:
+            into_source = (level - source) / tau_drive - (source - common) / tau_common - bypass
+            rates.insert(0, into_source / COMMON_SHARE)
+        return rates
 
-    result = solve_ivp(slope, (0.0, float(times[-1])), [start, start], method="LSODA", t_eval=times,
-                       rtol=1e-7, atol=1e-9, max_step=tau_gate / 5.0, first_step=tau_gate * 1e-3)
+    initial = [start] * (3 if stepped else 2)
+    result = solve_ivp(slope, (origin, float(end)), initial, method="LSODA", t_eval=times, events=events,
+                       rtol=1e-7, atol=1e-9, max_step=max_step, first_step=tau_gate * 1e-3)
     if not result.success:
         raise MeasureError(f"the gate network did not solve ({result.message})")
-    return result.y[1]
+    if not stepped and times is not None:
+        result.y = np.vstack([np.interp(times, table_time, table_v), result.y])
+    return result
 
 
-def _time_to(drive, vddh, taus, follower_vth, enable, level, horizon):
-    """First time at which the model's gate passes level."""
-    times = np.linspace(0.0, horizon, 4001)
-    gate = gate_response(drive, vddh, *taus, follower_vth, enable, times)
-    beyond = gate <= level if drive == 0.0 else gate >= level
-    if not np.any(beyond):
+def gate_response(drive, vddh, tau_common, tau_bypassed, tau_gate, follower_vth, enable, times, tau_drive=0.0,
+                  nodes=False):
+    """The model's gate voltage at the given times, in s.
+
+    drive is either a level, to which the level shifter's output steps at 0 s and which reaches the
+    network through tau_drive, or a pair of arrays (time, voltage) that gives the network's input
+    node directly. Every node starts at the drive's first level, or for a step at the other rail
+    (VDDH for a drive to 0 V, else 0 V). With nodes set, the input, common and gate nodes are
+    returned.
+    """
+    times = np.asarray(times, dtype=float)
+    result = _solve(drive, vddh, tau_common, tau_bypassed, tau_gate, follower_vth, enable, times[-1], tau_drive,
+                    times=times)
+    return result.y if nodes else result.y[-1]
+
+
+def _time_to(drive, vddh, taus, follower_vth, enable, level, horizon, tau_drive=0.0):
+    """First time at which the model's gate passes level, or infinity within the horizon."""
+    def passed(_, state):
+        return state[-1] - level
+
+    passed.terminal = True
+    result = _solve(drive, vddh, *taus, follower_vth, enable, horizon, tau_drive, events=passed)
+    if len(result.t_events[0]) == 0:
         return math.inf
-    index = int(np.argmax(beyond))
-    if index == 0:
-        return 0.0
-    fraction = (level - gate[index - 1]) / (gate[index] - gate[index - 1])
-    return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return float(result.t_events[0][0])
 
 
-def fit_gate_network(vddh, gate_tau, common_rise, bypassed_fall, held, hold_time=300e-9):
-    """Common, bypassed and per-gate time constants and the follower threshold of one branch.
+def fit_gate_network(vddh, gate_tau, common_rise, bypassed_fall, held, drive_time, drive_v, hold_time=300e-9):
+    """Drive, common, bypassed and per-gate time constants and the follower threshold of one branch.
 
     gate_tau is the time to 63.2% with the common node stepped hard, common_rise the time from
     the drive's edge to 63.2% of VDDH with the bypass off, bypassed_fall the time from the drive's
     edge to 36.8% of VDDH with the bypass on, and held the gate's level hold_time after a rising
-    edge with the bypass on. All times are in s.
+    edge with the bypass on. drive_time and drive_v are the level shifter's output over the
+    bypassed fall, with the drive's edge at 0 s. All times are in s.
+
+    The bypassed constant is fitted with the measured output as the network's input, so that it
+    holds the bypass stack alone. The drive constant is then the level shifter's output
+    resistance under this load, the share of the fall that an ideal step at the edge leaves over.
     """
     values = [vddh, gate_tau, common_rise, bypassed_fall, held, hold_time]
     if not all(math.isfinite(value) and value > 0.0 for value in values):
@@ -214,38 +255,65 @@ def fit_gate_network(vddh, gate_tau, common_rise, bypassed_fall, held, hold_time
         raise MeasureError("the per-gate, bypassed and common times must rise in that order")
     if not 0.5 * vddh < held < vddh:
         raise MeasureError(f"the held level {held:g} V is not between half of VDDH and VDDH")
+    drive_time = np.asarray(drive_time, dtype=float)
+    drive_v = np.asarray(drive_v, dtype=float)
+    if drive_time.shape != drive_v.shape or drive_time.ndim != 1 or len(drive_time) < 10:
+        raise MeasureError("the drive waveform must be two equal arrays of at least 10 points")
+    if not np.all(np.isfinite(drive_time)) or not np.all(np.isfinite(drive_v)) or np.any(np.diff(drive_time) <= 0.0):
+        raise MeasureError("the drive waveform's time must be finite and rising")
+    if not (drive_time[0] <= 0.0 and drive_time[-1] >= 2.0 * bypassed_fall):
+        raise MeasureError("the drive waveform must cover the edge and twice the bypassed fall")
+    if not drive_v[0] > 0.9 * vddh:
+        raise MeasureError(f"the drive starts at {drive_v[0]:g} V, not at VDDH")
+    drive = (drive_time, drive_v)
 
-    # per-gate time constant directly, the common one with the bypass off
+    # per-gate time constant directly
     tau_gate = gate_tau
 
-    def common_error(tau):
-        return _time_to(vddh, vddh, (tau, 1.0, tau_gate), 0.0, 0.0, 0.632 * vddh, 3.0 * tau) - common_rise
+    def common_error(tau, tau_drive):
+        return _time_to(vddh, vddh, (tau, 1.0, tau_gate), 0.0, 0.0, 0.632 * vddh, 3.0 * tau,
+                        tau_drive=tau_drive) - common_rise
 
-    tau_common = brentq(common_error, 0.2 * common_rise, 1.5 * common_rise, xtol=1e-12, rtol=1e-6)
+    # the common constant, with the drive nearly ideal at first
+    tau_drive = 1e-3 * gate_tau
+    tau_common = brentq(common_error, 0.2 * common_rise, 1.5 * common_rise, args=(tau_drive,), xtol=1e-12,
+                        rtol=1e-6)
 
-    # the bypassed fall and the held level each depend on both unknowns, so alternate
+    # the bypassed fall, the drive and the held level each depend on the others, so alternate
     follower_vth = vddh - held
-    tau_bypassed = bypassed_fall
     for _ in range(8):
-        def fall_error(tau):
-            return _time_to(0.0, vddh, (tau_common, tau, tau_gate), follower_vth, 1.0, 0.368 * vddh,
+        def bypass_error(tau):
+            return _time_to(drive, vddh, (tau_common, tau, tau_gate), follower_vth, 1.0, 0.368 * vddh,
                             4.0 * bypassed_fall) - bypassed_fall
 
         low = 0.05 * bypassed_fall
-        if fall_error(low) > 0.0:
-            raise MeasureError("the per-gate time constant alone is slower than the bypassed fall")
-        tau_bypassed = brentq(fall_error, low, 2.0 * bypassed_fall, xtol=1e-13, rtol=1e-7)
+        if bypass_error(low) > 0.0:
+            raise MeasureError("the drive waveform and per-gate time constant alone are slower than the bypassed fall")
+        tau_bypassed = brentq(bypass_error, low, 2.0 * bypassed_fall, xtol=1e-13, rtol=1e-7)
+
+        def drive_error(tau):
+            return _time_to(0.0, vddh, (tau_common, tau_bypassed, tau_gate), follower_vth, 1.0, 0.368 * vddh,
+                            4.0 * bypassed_fall, tau_drive=tau) - bypassed_fall
+
+        tiny = 1e-3 * tau_bypassed
+        if drive_error(tiny) > 0.0:
+            raise MeasureError("an ideal drive is slower than the measured one")
+        tau_drive = brentq(drive_error, tiny, 2.0 * bypassed_fall, xtol=1e-13, rtol=1e-7)
 
         def held_error(threshold):
             gate = gate_response(vddh, vddh, tau_common, tau_bypassed, tau_gate, threshold, 1.0,
-                                 np.linspace(0.0, hold_time, 601))
+                                 np.linspace(0.0, hold_time, 601), tau_drive)
             return gate[-1] - held
 
-        previous = follower_vth
+        previous = (follower_vth, tau_drive)
         follower_vth = brentq(held_error, 0.0, 0.9 * vddh, xtol=1e-7)
-        if abs(follower_vth - previous) < 1e-5:
+        if abs(follower_vth - previous[0]) < 1e-5 and abs(tau_drive - previous[1]) < 1e-4 * tau_drive:
             break
-    return {"tau_common": tau_common, "tau_bypassed": tau_bypassed, "tau_gate": tau_gate,
+
+    # the drive slows the common rise by about its own share, so the common constant is fitted again
+    tau_common = brentq(common_error, 0.2 * common_rise, 1.5 * common_rise, args=(tau_drive,), xtol=1e-12,
+                        rtol=1e-6)
+    return {"tau_drive": tau_drive, "tau_common": tau_common, "tau_bypassed": tau_bypassed, "tau_gate": tau_gate,
             "follower_vth": follower_vth}
 
 

@@ -80,8 +80,9 @@ with the off capacitances across and beside it. A channel's conductance is k tim
 overdrive, smoothed over a width n below threshold and degraded by 1 + theta times the overdrive.
 The off series stack, the antenna side and the port side of each throw are charges whose
 capacitance is c0 + c1 v + c2 v^2, so the off stacks give the second harmonic. Each gate network
-is two RC states, the common node and the gates behind their per-gate resistors. The common
-resistor is always there, and while the one-shot is high the bypass adds a conductance whose ends
+is fed from its level shifter output through a resistance of its own, the output stage under
+the load of both networks on that output, and then has two RC states, the common node and the
+gates behind their per-gate resistors. The common resistor is always there, and while the one-shot is high the bypass adds a conductance whose ends
 are clipped at VDDH less the follower's threshold. A rising gate therefore stops near that level,
 and the common resistor finishes the edge after the pulse. The level shifters flip a sharp output
 when a lagged copy of their input crosses half way, at the delay of the output's direction. The
@@ -101,13 +102,17 @@ Magic's netlist), and writes them to `model_params.json` in its run folder.
 | ls_rise, ls_fall | level shifter delay to a rising and a falling output | the core with its bypass held on (model_gates.sp) |
 | series_tau_common, shunt_tau_common | common gate resistor time constants | the core with its bypass held off, 63.2% of VDDH (model_gates.sp) |
 | series_tau_gate, shunt_tau_gate | per-gate time constants | a lone throw with its common nodes stepped through 50 ohm (model_gates.sp) |
-| series_tau_bypassed, shunt_tau_bypassed | bypassed time constants | the core's falling gates with the bypass held on, to 36.8% of VDDH (model_gates.sp) |
+| series_tau_drive, shunt_tau_drive | level shifter output resistance times the gate capacitance | the remainder of the core's bypassed fall once the bypass stack is fitted, with the output stepped ideally at its edge (model_gates.sp) |
+| series_tau_bypassed, shunt_tau_bypassed | bypassed time constants, (RSE plus the stack's on resistance) times the gate capacitance | the core's falling gates with the bypass held on, to 36.8% of VDDH, with the measured level shifter output (CTRL_HB) as the network's input (model_gates.sp) |
 | series_follower_vth, shunt_follower_vth | VDDH less the level where the follower stops | the core's rising gates 300 ns after the edge with the bypass held on (model_gates.sp) |
 | width0, width_step | one-shot width law | the one-shot at codes 0, 8, 16 and 24 (model_oneshot.sp) |
 | settle | replica settling time | the replica after a start edge (model_replica.sp) |
 
 The time constants and the follower threshold are fitted by solving the model's own gate network
-for the measured times and levels. The transistors' turn-on comes from the same bench's run of the
+for the measured times and levels. The bypassed constants are solved with the level shifter's
+recorded output as the input, so they leave out the output stage, which at ss_1v62_85 carries
+about two thirds of the fall. The drive constants then take the rest of the fall from an ideal
+step at the output's edge. The transistors' turn-on comes from the same bench's run of the
 core with the one-shot at the calibrated code (receive on from a settled transmit state), and the
 model's from the model at the same corner.
 
@@ -116,16 +121,17 @@ to that corner's schematic and extracted blocks, beside the transistors of the s
 
 | figure | value | limit |
 | --- | --- | --- |
-| turn-on, receive on (model) | 60.35 ns | |
+| turn-on, receive on (model) | 58.64 ns | |
 | turn-on, receive on (transistors, same bench) | 55.34 ns | |
-| model turn-on against the transistors' | 9.05% | <= 15% |
+| model turn-on against the transistors' | 5.97% | <= 15% |
 | second harmonic at 15 dBm, 2 GHz (model) | -36.99 dBc | stretch <= -55 dBc |
-| bypassed series gate time constant (fitted) | 30.73 ns | <= 40 ns |
-| bypassed shunt gate time constant (fitted) | 24.98 ns | |
-| excess loss 100 ns after the edge, model and transistors | 0.180 dB and 0.266 dB | |
+| bypassed series gate time constant (fitted) | 10.02 ns | <= 40 ns |
+| bypassed shunt gate time constant (fitted) | 4.31 ns | |
+| level shifter drive constant, series and shunt (fitted) | 19.96 ns and 20.11 ns | |
+| excess loss 100 ns after the edge, model and transistors | 0.118 dB and 0.266 dB | |
 | calibrated code, width and replica settling time | 10, 69.37 ns and 68.16 ns | |
 
-The model reads its loss as settled (within 0.1 dB) 746 ns after an edge. The transistors'
+The model reads its loss as settled (within 0.1 dB) 295 ns after an edge. The transistors'
 run is too short to show it, but their excess loss is 0.27 to 0.37 dB 100 ns after the edge and 0.17
 to 0.30 dB 400 ns after it over the corners (switching bench), so the model settles its loss
 sooner than the transistors.
@@ -133,9 +139,22 @@ sooner than the transistors.
 The model's second harmonic misses the stretch goal. Its capacitance against voltage is taken with
 the wells held at 0 V by their bias resistors, whereas at 2 GHz they float, so it may not be the
 transistors' figure, and the compression bench reads -41.86 dBc from a 20 ns level of the
-transistors at tt_1v80_27. At ss_1v62_m40 the same bench gives a turn-on error of 1.38%, a
-second harmonic of -39.55 dBc and a bypassed time constant of 30.18 ns. With the planted bypass resistor ten times too large, the model bench
-at tt_1v80_27 fits a bypassed time constant of 98.29 ns (model_bypassed_tau fails). The
+transistors at tt_1v80_27.
+
+The model bench was run at four corners. The bypass bench drives the series gates through 1 kohm,
+so its time constant also holds that source and the per-gate resistors. The last column solves
+the fitted network for the same drive (1 kohm times the bypass bench's gate capacitance), and sits
+3.7 to 5.6 ns below the bypass bench at every corner.
+
+| corner | bypassed constant (model) | drive constant (model) | turn-on error | second harmonic | bypass bench | fitted network, bypass bench's drive |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_1v80_27 | 10.02 ns | 19.96 ns | 5.97% | -36.99 dBc | 30.90 ns | 26.45 ns |
+| ss_1v62_85 | 12.82 ns | 27.23 ns | 7.85% | -38.11 dBc | 34.43 ns | 29.76 ns |
+| ss_1v62_m40 | 10.92 ns | 18.54 ns | 1.42% | -39.55 dBc | 32.96 ns | 27.34 ns |
+| ff_1v98_85 | 9.08 ns | 21.56 ns | 9.26% | -37.19 dBc | 29.03 ns | 25.33 ns |
+
+With the planted bypass resistor ten times too large, the model bench at tt_1v80_27 fits a
+bypassed time constant of 81.99 ns (model_bypassed_tau fails). The
 transistors then do not reach 90% within 250 ns of the edge, so the agreement is not printed.
 
 ## Ports
