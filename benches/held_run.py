@@ -33,6 +33,13 @@ EXTRAPOLATE_BELOW_V = 30e-3
 STEP_BOUND = 20.0
 MAX_RUNS = 8
 
+# restart from a stored state. The kit's FETs keep their junctions on internal body nodes, which
+# .ic cannot set and the operating point puts on the well, so their charge moves the wells by
+# several mV in the first period. The start is corrected until a short run lands on the state.
+RESTART_PERIODS = 4
+RESTART_TOLERANCE_V = 0.1e-3
+RESTART_RUNS = 6
+
 SOURCE_LINE = re.compile(r"^[vb]\S*\s+(\S+)\s+0\s", re.IGNORECASE)
 SAMPLE_LINE = re.compile(r"^s_(\d+)_(\d+)\s*=\s*(\S+)")
 
@@ -84,14 +91,32 @@ def deck(bench, folder, name, level, start=None, hold=None, control=None):
 # held runs of the bench
 
 def held_runs(bench, corner, folder, levels):
-    """Each level from its stored start, and the small-signal run of the compression bench."""
+    """Each level from its stored state, and the small-signal run of the compression bench. Returns
+    the tables and the largest miss of a slow node after each restart."""
     tables = {}
+    misses = {}
+    nodes = None
     for level in levels:
-        start = start_path(bench, corner, level)
-        if not start.is_file():
-            raise MeasureError(f"no settled start {start.relative_to(ROOT)}; find it with "
+        stored = start_path(bench, corner, level)
+        if not stored.is_file():
+            raise MeasureError(f"no settled start {stored.relative_to(ROOT)}; find it with "
                                f"python3 tools/settle_bias.py {bench} --corner {corner} --level {level:g}")
-        simulate(deck(bench, folder, f"{bench}_{level:g}.sp", level, start, HOLD))
+        nodes = nodes or state_nodes(bench, folder, level)
+        state = read_start(stored)
+        missing = [node for node in nodes if node not in state]
+        if missing:
+            raise MeasureError(f"{stored.relative_to(ROOT)} has no {missing[0]} and {len(missing) - 1} other "
+                               f"nodes; find it again with python3 tools/settle_bias.py {bench} --corner {corner} "
+                               f"--level {level:g}")
+        start, misses[level] = restart(bench, folder, level, nodes, state, f"{bench}_{level:g}")
+        if misses[level] > TOLERANCE_V:
+            raise MeasureError(f"a restart from {stored.relative_to(ROOT)} misses it by {1e3 * misses[level]:.3f} mV, "
+                               f"so it is not a settled state of this bench; find it again with python3 "
+                               f"tools/settle_bias.py {bench} --corner {corner} --level {level:g}")
+        path = folder / f"{bench}_{level:g}_start.ic"
+        write_start(path, start, [f"start of the held run from {stored.relative_to(ROOT)}, corrected by held_run.py "
+                                  f"to land on it after {RESTART_PERIODS} periods"])
+        simulate(deck(bench, folder, f"{bench}_{level:g}.sp", level, path, HOLD))
         tables[level] = folder / f"{bench}_{level:g}"
         (folder / "held.txt").rename(tables[level].with_suffix(".txt"))
         if (folder / "threshold.txt").is_file():
@@ -99,7 +124,7 @@ def held_runs(bench, corner, folder, levels):
     if bench == "compression":
         simulate(deck(bench, folder, f"{bench}_0.sp", 0, None, SMALL_HOLD))
         (folder / "held.txt").rename(folder / f"{bench}_0.txt")
-    return tables
+    return tables, misses
 
 
 def figures(bench, folder, levels):
@@ -162,14 +187,13 @@ def write_start(path, state, notes):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sampled_run(bench, folder, level, nodes, slow, state, hold, run):
-    """Every node at the end of a held run, a peak of the tone, and the slow nodes' means over ten
-    periods before each of five times over its last microsecond."""
-    start = None
-    if state:
-        start = folder / f"search_{level:g}_{run}.ic"
-        write_start(start, state, ["search start"])
-    times = [hold - offset for offset in OFFSETS]
+def peak_run(bench, folder, name, level, nodes, start, hold, record=()):
+    """Every node at the end of a held run from start, a peak of the tone. The nodes in record are
+    written to NAME.txt over the run."""
+    path = None
+    if start:
+        path = folder / f"{name}.ic"
+        write_start(path, start, [f"start of {name}"])
 
     # a time point on the end of the hold, because find interpolates between time points, and a
     # tone of a few volts moves by tens of millivolts across one step even at its peak
@@ -177,19 +201,65 @@ def sampled_run(bench, folder, level, nodes, slow, state, hold, run):
     options, step = settings(bench)
     lines = [f"VMARK search_mark 0 PWL({marks})", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", *options, "save " + " ".join(nodes),
-             f"tran {step} {hold + 2 * PERIOD:.6g} 0 {step}", f"wrdata search_{level:g}.txt " + " ".join(slow)]
+             f"tran {step} {hold + 2 * PERIOD:.6g} 0 {step}"]
+    if record:
+        lines.append(f"wrdata {name}.txt " + " ".join(record))
     lines += [f"meas tran s_{index}_0 find v({node}) at={hold:.6g}" for index, node in enumerate(nodes)]
     lines += [".endc", ".end", ""]
-    text = simulate(deck(bench, folder, f"search_{level:g}_{run}.sp", level, start, control="\n".join(lines)))
+    text = simulate(deck(bench, folder, f"{name}.sp", level, path, control="\n".join(lines)))
     end = np.full(len(nodes), np.nan)
     for line in text.splitlines():
         match = SAMPLE_LINE.match(line)
         if match:
             end[int(match.group(1))] = float(match.group(3))
     if np.isnan(end).any():
-        raise MeasureError(f"search_{level:g}_{run}.sp left a node unsampled")
+        raise MeasureError(f"{name}.sp left a node unsampled")
+    return end
+
+
+def restart(bench, folder, level, nodes, state, name):
+    """A start from which a held run is back at state, every node at a peak of the tone, after
+    RESTART_PERIODS periods, and the largest miss of a slow node there. The trials stop within
+    the tolerance, when one gains less than a tenth on the best, or after RESTART_RUNS."""
+    slow = [nodes.index(node) for group in slow_nodes(bench).values() for node in group]
+    target = np.array([state[node] for node in nodes])
+    start = target.copy()
+    best = (None, np.inf)
+    for run in range(1, RESTART_RUNS + 1):
+        landed = peak_run(bench, folder, f"{name}_restart_{run}", level, nodes, dict(zip(nodes, start)),
+                          RESTART_PERIODS * PERIOD)
+        following, worst = corrected_start(start, landed, target, slow)
+        stalled = worst > 0.9 * best[1]
+        if worst < best[1]:
+            best = (start, worst)
+        if worst <= RESTART_TOLERANCE_V or stalled:
+            break
+        start = following
+    return dict(zip(nodes, best[0])), best[1]
+
+
+def corrected_start(start, landed, target, slow):
+    """The next start of the restart fit, and the largest miss of a slow node by the last one,
+    which is kept when it is within the tolerance."""
+    miss = np.asarray(landed, dtype=float) - np.asarray(target, dtype=float)
+    worst = float(np.max(np.abs(miss[slow])))
+    if worst <= RESTART_TOLERANCE_V:
+        return np.asarray(start, dtype=float), worst
+    return np.asarray(start, dtype=float) - miss, worst
+
+
+def sampled_run(bench, folder, level, nodes, slow, state, hold, run):
+    """Every node at the end of a held run, a peak of the tone, and the slow nodes' means over ten
+    periods before each of five times over its last microsecond."""
+    start = None
+    if state:
+        start, miss = restart(bench, folder, level, nodes, state, f"search_{level:g}_{run}")
+        print(f"  restart within {1e3 * miss:.3f} mV", flush=True)
+    times = [hold - offset for offset in OFFSETS]
+    end = peak_run(bench, folder, f"search_{level:g}_{run}", level, nodes, start, hold, slow)
     write_start(folder / f"search_{level:g}_{run}_end.ic", dict(zip(nodes, end)), ["search end"])
-    table = read_table(folder / f"search_{level:g}.txt", slow, min_rows=1000)
+    record = (folder / f"search_{level:g}_{run}.txt").replace(folder / f"search_{level:g}.txt")
+    table = read_table(record, slow, min_rows=1000)
     means = np.array([[whole_period_mean(table["time"], table[node], 1 / PERIOD, time - MEAN_SPAN, time)
                        for time in times] for node in slow])
     return end, means
@@ -287,7 +357,9 @@ def main():
         return
 
     levels = LEVELS[arguments.bench]
-    held_runs(arguments.bench, corner, folder, levels)
+    _, misses = held_runs(arguments.bench, corner, folder, levels)
+    for level, miss in misses.items():
+        print(f"restart_miss_{level:g}dbm_mv = {1e3 * miss:.4f}")
     for name, value in figures(arguments.bench, folder, levels):
         print(f"{name} = {value}")
 
