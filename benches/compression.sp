@@ -19,8 +19,10 @@ RANT ant 0 50
 RRX rx 0 50
 
 * junction reference: a bypass device with its body ramped into forward bias over the first
-* 500 ns, so that a forward voltage can be turned into a current
-VREFB refb 0 PWL(0 0 500n 0.9)
+* 500 ns, so that a forward voltage can be turned into a current. The ramp is a B-source because
+* the corner of a PWL source is a breakpoint, which shifts the 15 ps time grid against the tone,
+* and the settled wells and gates depend on that phase by up to 20 mV
+BREFB refb 0 V = pwl(time, 0, 0, 500n, 0.9, 1, 0.9)
 VREFS refs 0 0
 VREFD refd 0 0
 XREF refd 0 refs refb sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
