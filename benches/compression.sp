@@ -21,7 +21,7 @@ RRX rx 0 50
 * junction reference: a bypass device with its body ramped into forward bias over the first
 * 500 ns, so that a forward voltage can be turned into a current. The ramp is a B-source because
 * the corner of a PWL source is a breakpoint, which shifts the 15 ps time grid against the tone,
-* and the settled wells and gates depend on that phase by up to 20 mV
+* and the settled wells and gates depend on that phase by tens of millivolts
 BREFB refb 0 V = pwl(time, 0, 0, 500n, 0.9, 1, 0.9)
 VREFS refs 0 0
 VREFD refd 0 0

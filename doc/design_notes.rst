@@ -441,10 +441,10 @@ restarting from the end of each run or from a limit extrapolated over its last m
 no slow node moves by more than 1 mV in 500 ns. The stored voltages are taken at a peak of the
 tone, and the bench's tone starts at its peak. Each held run prints the drift of every slow node
 over its last 500 ns, and rows hold each kind to 3 mV, so a stale start fails. From its stored
-start the stack bench at ff_1v98_85 drifted by at most 0.21 mV on a gate node, 2.46 mV on a
-p-well and 1.31 mV on a deep n-well; the restart itself kicks the on series p-wells, which
-accounts for most of the 2.46 mV. With the off series common gate node of the stored start moved
-0.2 V (the planted stale start), the p-wells drifted by 25.2 mV and the deep n-wells by 34.9 mV.
+start, corrected as described under restarting below, the stack bench at ff_1v98_85 drifted by at
+most 0.08 mV on a gate node, 0.09 mV on a p-well and 0.03 mV on a deep n-well. With the off series
+common gate node of the stored start moved 0.2 V (the planted stale start), the p-wells drifted
+by 25.2 mV and the deep n-wells by 34.9 mV, before the start was corrected.
 
 Two ngspice traps were met in the search. A `meas avg` window that ends on or near the last time
 point, and any `find` between time points, misread a node that swings by volts by up to tens of
@@ -470,17 +470,45 @@ device is 0.22 to 0.27 V over its threshold (-0.268 V of margin on the second). 
 series stack sits at -0.023 V. The earlier figure of -0.031 V took the threshold at the average
 p-well voltage and was read 2 µs from the operating point. No fix has been tried yet.
 
-Restarting the compression bench from a stored state
-----------------------------------------------------
+Restarting a held bench from a stored state
+-------------------------------------------
 
-The settled starts of the compression bench were found by continuous runs that moved at most 1 mV
-over their last 500 ns (every level at tt_1v80_27 and ff_1v98_85, tools/settle_bias.py). The
-bench restarts each level from its stored state for 550 ns, and at ff_1v98_85 the off transmit
-shunt's common gate then moved 8.3 mV, its fourth p-well 11.7 mV and the transmit deep n-well
-5.9 mV over the last 500 ns (compression bench). The restart kicks the wells and the kick has not
-decayed within the run, so the compression drift rows stand in the pending list. The gain moves
-far less than the 1 dB that P1dB is read at: -1.12 dB small-signal, -1.15 dB at 15 dBm, -1.29 dB
-at 20 dBm and -1.58 dB at 24 dBm, so P1dB lies above 24 dBm at ff_1v98_85.
+The settled starts were found by continuous runs that moved at most 1 mV over their last 500 ns,
+yet the compression bench's 550 ns runs from them moved by up to 20.1 mV (common gate of the
+transmit shunt at tt_1v80_27). Two causes were found at tt_1v80_27 and 20 dBm.
+
+The kit's FETs have their junctions on internal body nodes (rbodymod 1, 50 ohm to the well),
+which `.ic` cannot set and which the operating point puts at the well's voltage. Under the tone
+they sit up to 16 mV from the well at its peak, so in the first period their charge moved the
+wells by up to 7.5 mV. The runner therefore corrects the start. It runs four periods, moves the
+start of every node by the amount that node misses its stored value, and repeats until the slow
+nodes land within 0.1 mV or a trial gains less than a tenth. The miss is printed
+(`restart_miss_20dbm_mv`), and a miss above 1 mV fails the bench, because the stored state is then
+not a state of the bench. Restarted this way 50 ns into a run, a second run followed the first
+within 0.25 mV, against 9 mV with the stored voltages taken as they are. The common gate of the
+transmit series stack, which its bypass follower sets within a period, keeps a miss of 0.3 to
+0.8 mV. The search corrects each of its starts the same way.
+
+The second cause was the ramp of the junction reference. It was a PWL source, and its corner at
+500 ns is a breakpoint, after which ngspice shortens the step and builds it up again. This
+shifts the 15 ps grid against the 500 ps period, and the slow nodes settle to values that depend
+on that phase by tens of millivolts. The search settled its states after the corner, while a
+held run spent its first 500 ns before it, so it moved toward the other settled state and turned
+back at the corner, inside the drift window. In a continuous 1100 ns run from a corrected start
+the common gate of the transmit shunt rose by 23.5 mV up to 500 ns and fell after it, while the
+same start with the corner moved to 2 ns moved by at most 0.2 mV over 90 ns. The ramp is now a
+B-source of the same shape, which sets no breakpoint, so the search, the start correction and the
+held runs keep the grid of their own start. The stack bench has no such source, which is why its
+restart stayed within 2.5 mV before the correction.
+
+Every stored start of the compression bench has to be found again for the new ramp. With the
+20 dBm start at tt_1v80_27 found again (three search runs, 21 minutes), its held run drifted by
+at most 0.35 mV on a gate node, 0.33 mV on a p-well and 0.07 mV on a deep n-well (compression
+bench, restart miss 0.71 mV), against 20.1, 11.6 and 2.1 mV before. The other five starts still
+hold states of the old grid. At tt_1v80_27 the 15 dBm run drifted 3.5 mV on a gate node and
+15.9 mV on a deep n-well, and at ff_1v98_85 the worst of the three levels were 8.9, 12.9 and
+8.0 mV. The gain hardly moved: at ff_1v98_85 it is -1.12 dB small-signal, -1.15 dB at 15 dBm,
+-1.29 dB at 20 dBm and -1.58 dB at 24 dBm, so P1dB lies above 24 dBm.
 
 Second harmonic from settled bias
 ---------------------------------

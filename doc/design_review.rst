@@ -185,7 +185,8 @@ each case, and says so plainly where that part is not built yet.
      - P1dB judged unsettled
      - P1dB is interpolated between the small-signal gain and levels held at 15, 20 and 24 dBm from
        settled bias, and the stress rows are read at the end of the 20 dBm hold. The held runs'
-       drift rows still miss, because the restart kicks the wells (pending, with figures).
+       drift rows miss until the starts are found again for the new junction reference ramp
+       (pending, with figures).
      - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress and
        compression_drift_*); `make sweeps`
    * - V6

@@ -62,9 +62,11 @@ of runs held at 15, 20 and 24 dBm, each started from node voltages stored in `be
 (found by `tools/settle_bias.py`) and held for 550 ns, whose off common gate nodes, p-wells and
 deep n-wells must move by no more than 3 mV over the last 500 ns. When the gain has not fallen by
 1 dB at 24 dBm, 24 dBm is printed as a lower bound (`ip1db_lower_bound = 1`). The 20 dBm stress
-figures and the second harmonic at 15 dBm come from the same runs. The held runs still move by
-up to 20 mV over their last 500 ns, because the restart from a stored state kicks the wells, so
-the compression drift rows stand in the pending list. With settled bias the off
+figures and the second harmonic at 15 dBm come from the same runs. Each held run starts from a
+copy of its stored state that is corrected to land on it after four periods, because `.ic` cannot
+set the FETs' internal body nodes. Five of the six stored starts of the compression bench (all
+but 20 dBm at tt_1v80_27) predate the change of its junction reference's ramp to a B-source, and
+until each is found again the compression drift rows stand in the pending list. With settled bias the off
 transmit shunt stack's gates rise 0.27 V above their threshold at the peaks of a 20 dBm swing at
 ff_1v98_85 (stack bench), which stands in the pending list with the other open items. The
 calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
