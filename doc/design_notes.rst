@@ -530,5 +530,12 @@ over half of its 16 minutes, and the compression bench 405 to 425 s, over half o
 it had then (now 16). The calibration, static, one-shot and flow benches came within 10% of half
 their limits. No bench timed out. On the idle host afterwards the switching bench took 9.5 min at
 tt_1v80_27 (5.1 min of it in the whole-switch run, 1.5 min in the receive run and 1.3 min in each
-retrigger run), so it misses its 8-minute goal. Its time-out is now 20 minutes, to keep it under half on an idle
-host and to leave margin on a loaded one. The whole-switch run is where time is to be won next.
+retrigger run), so it missed its 8-minute goal. Its time-out is now 20 minutes, to keep it under half on an idle
+host and to leave margin on a loaded one.
+
+Only the three edge runs wait for the whole-switch run, because they need its calibrated code and
+width. The bench now runs the reference core beside the whole switch and the three edge runs side by
+side, each ngspice run on one thread, so its time is the whole-switch run plus the longest edge run.
+At tt_1v80_27 it took 7.4 min (5.4 min whole switch, 1.5 min receive run) on a host that was running
+seven other simulations at the same time (`signoff sim` of the switching bench, 2026-12-21). No idle
+host was available to time it again.
