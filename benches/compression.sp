@@ -18,15 +18,6 @@ RSRC src tx 50
 RANT ant 0 50
 RRX rx 0 50
 
-* junction reference: a bypass device with its body ramped into forward bias over the first
-* 500 ns, so that a forward voltage can be turned into a current. The ramp is a B-source because
-* the corner of a PWL source is a breakpoint, which shifts the 15 ps time grid against the tone,
-* and the settled wells and gates depend on that phase by tens of millivolts
-BREFB refb 0 V = pwl(time, 0, 0, 500n, 0.9, 1, 0.9)
-VREFS refs 0 0
-VREFD refd 0 0
-XREF refd 0 refs refb sky130_fd_pr__nfet_g5v0d10v5 W=70 L=0.5 nf=4 ad=10.15 as=15.23 pd=71.16 ps=106.74
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,7 +25,7 @@ set wr_vecnames
 * 15 ps steps, as in the stack bench
 option klu
 set hold = 550n
-save amp ant refb VREFS#branch
+save amp ant
 + xcore.xbystx.xdrawn.gb1 xcore.xbystx.xdrawn.gb2 xcore.xbystx.xdrawn.gb3 xcore.xbyhtx.xdrawn.gb1 xcore.xbyhtx.xdrawn.gb2 xcore.xbyhtx.xdrawn.gb3
 + xcore.xbysrx.xdrawn.gb1 xcore.xbysrx.xdrawn.gb2 xcore.xbysrx.xdrawn.gb3 xcore.xbyhrx.xdrawn.gb1 xcore.xbyhrx.xdrawn.gb2 xcore.xbyhrx.xdrawn.gb3
 + xcore.xbystx.xdrawn.x0 xcore.xbystx.xdrawn.x1 xcore.xbystx.xdrawn.x2 xcore.gsc_tx
@@ -52,7 +43,7 @@ save amp ant refb VREFS#branch
 + tx xcore.xthrx.xdrawn.ns1 xcore.xthrx.xdrawn.ns2 xcore.xthrx.xdrawn.ns3 rx
 + xcore.xthtx.xdrawn.nh1 xcore.xthtx.xdrawn.nh2 xcore.xthtx.xdrawn.nh3
 tran 15p $hold 0 15p
-wrdata held.txt amp ant refb VREFS#branch
+wrdata held.txt amp ant
 + xcore.xbystx.xdrawn.gb1 xcore.xbystx.xdrawn.gb2 xcore.xbystx.xdrawn.gb3 xcore.xbyhtx.xdrawn.gb1 xcore.xbyhtx.xdrawn.gb2 xcore.xbyhtx.xdrawn.gb3
 + xcore.xbysrx.xdrawn.gb1 xcore.xbysrx.xdrawn.gb2 xcore.xbysrx.xdrawn.gb3 xcore.xbyhrx.xdrawn.gb1 xcore.xbyhrx.xdrawn.gb2 xcore.xbyhrx.xdrawn.gb3
 + xcore.xbystx.xdrawn.x0 xcore.xbystx.xdrawn.x1 xcore.xbystx.xdrawn.x2 xcore.gsc_tx

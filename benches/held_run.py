@@ -9,6 +9,7 @@ import numpy as np
 from trsw_measures import MeasureError, read_table, whole_period_mean
 
 from switching_run import SPICEINIT, simulate
+from switching_run import deck as template_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -124,6 +125,10 @@ def held_runs(bench, corner, folder, levels):
     if bench == "compression":
         simulate(deck(bench, folder, f"{bench}_0.sp", 0, None, SMALL_HOLD))
         (folder / "held.txt").rename(folder / f"{bench}_0.txt")
+
+        # the junction reference is swept in a deck of its own, because a ramp beside the tone
+        # cuts time steps and moves the settled bias with the grid's phase
+        simulate(template_deck("junction_reference.sp", folder, "reference_run.sp"))
     return tables, misses
 
 

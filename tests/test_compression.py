@@ -9,7 +9,7 @@ import benchfiles
 from trsw_measures import (BYPASSES, COMPRESSION_COLUMNS, SMALL_SIGNAL_COLUMNS, STACK_NODES, MeasureError,
                            available_dbm, compression_figures, dbm, delivered_dbm, device_stress, drift_name,
                            junction_current, junction_forward, read_compression, read_small_signal)
-from trsw_measures.compression import held_compression_figures
+from trsw_measures.compression import REFERENCE_COLUMNS, held_compression_figures, read_reference
 
 F0 = 2e9
 HOLD = 550e-9
@@ -60,9 +60,7 @@ def held_table(level, drift_mv=0.0):
         "time": t,
         "amp": np.full_like(t, emf_peak(level)),
         "ant": fundamental * np.cos(phase + 0.4) + harmonic * np.cos(2.0 * phase + 1.1),
-        "refb": np.minimum(0.9, 0.9 * t / 500e-9),
     }
-    table["vrefs#branch"] = REFERENCE_SLOPE * table["refb"]
     for bypass, common in BYPASSES.items():
         for name in STACK_NODES:
             table[f"xcore.{bypass}.{name}"] = np.zeros_like(t)
@@ -103,6 +101,15 @@ def small_table():
             "ant": load_peak(gain_db(0.0)) * np.cos(2.0 * np.pi * F0 * t)}
 
 
+@lru_cache(maxsize=None)
+def reference_table():
+    bias = np.linspace(0.0, 0.9, 451)
+    table = {"v-sweep": bias, "refb": bias, "vrefs#branch": REFERENCE_SLOPE * bias}
+    for values in table.values():
+        values.setflags(write=False)
+    return table
+
+
 def held(drift_mv=0.0, levels=LEVELS_DBM):
     return {level: held_table(level, drift_mv) for level in levels}
 
@@ -111,6 +118,7 @@ def write_runs(folder, drift_mv=0.0):
     benchfiles.write_table(folder / "compression_0.txt", small_table(), ["time"] + SMALL_SIGNAL_COLUMNS)
     for level, table in held(drift_mv).items():
         benchfiles.write_table(folder / f"compression_{level:g}.txt", table, ["time"] + COMPRESSION_COLUMNS)
+    benchfiles.write_table(folder / "reference.txt", reference_table(), ["v-sweep"] + REFERENCE_COLUMNS)
     return folder
 
 
@@ -137,7 +145,7 @@ def test_no_level_for_zero_power():
 # held levels
 
 def test_known_figures():
-    figures = compression_figures(small_table(), held(3.0), F0, SLOW)
+    figures = compression_figures(small_table(), held(3.0), reference_table(), F0, SLOW)
     assert figures["gain_small"] == pytest.approx(-1.0, abs=0.01)
     assert figures["gain"][20.0] == pytest.approx(-1.5, abs=0.01)
     assert figures["gain"][24.0] == pytest.approx(-2.5, abs=0.01)
@@ -152,7 +160,7 @@ def test_known_figures():
 
 
 def test_drift_is_the_worst_level_of_each_node():
-    figures = compression_figures(small_table(), held(3.0), F0, SLOW)
+    figures = compression_figures(small_table(), held(3.0), reference_table(), F0, SLOW)
     # 3 mV over the run, read between windows 495 ns apart
     assert figures["drift"]["xcore.gsc_rx"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
     assert figures["drift_kind"]["gate"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
@@ -160,30 +168,30 @@ def test_drift_is_the_worst_level_of_each_node():
 
 
 def test_falling_drift_counts_by_its_size():
-    figures = compression_figures(small_table(), held(-3.0), F0, SLOW)
+    figures = compression_figures(small_table(), held(-3.0), reference_table(), F0, SLOW)
     assert figures["drift"]["xcore.gsc_rx"] == pytest.approx(-3e-3 * 495 / 550, abs=2e-5)
     assert figures["drift_kind"]["gate"] == pytest.approx(3e-3 * 495 / 550, abs=2e-5)
 
 
 def test_compression_beyond_the_held_levels_is_a_lower_bound():
-    figures = compression_figures(small_table(), held(levels=(15.0, 20.0)), F0, SLOW)
+    figures = compression_figures(small_table(), held(levels=(15.0, 20.0)), reference_table(), F0, SLOW)
     assert figures["ip1db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["ip1db_bound"]
-    assert not compression_figures(small_table(), held(), F0, SLOW)["ip1db_bound"]
+    assert not compression_figures(small_table(), held(), reference_table(), F0, SLOW)["ip1db_bound"]
 
 
 @pytest.mark.parametrize("level", [15.0, 20.0])
 def test_missing_level_fails(level):
     runs = {key: value for key, value in held().items() if key != level}
     with pytest.raises(MeasureError, match=f"no run held at {level:g} dBm"):
-        compression_figures(small_table(), runs, F0, SLOW)
+        compression_figures(small_table(), runs, reference_table(), F0, SLOW)
 
 
 def test_level_at_the_wrong_power_fails():
     runs = dict(held())
     runs[20.0] = dict(runs[20.0], amp=np.full_like(runs[20.0]["time"], emf_peak(19.7)))
     with pytest.raises(MeasureError, match="19.70 dBm available"):
-        compression_figures(small_table(), runs, F0, SLOW)
+        compression_figures(small_table(), runs, reference_table(), F0, SLOW)
 
 
 def test_held_run_shorter_than_the_drift_span_fails():
@@ -191,11 +199,11 @@ def test_held_run_shorter_than_the_drift_span_fails():
     keep = runs[24.0]["time"] <= 400e-9
     runs[24.0] = {name: values[keep] for name, values in runs[24.0].items()}
     with pytest.raises(MeasureError, match="shorter"):
-        compression_figures(small_table(), runs, F0, SLOW)
+        compression_figures(small_table(), runs, reference_table(), F0, SLOW)
 
 
 def test_off_well_forward_bias():
-    wells = compression_figures(small_table(), held(), F0, SLOW)["off_wells"]
+    wells = compression_figures(small_table(), held(), reference_table(), F0, SLOW)["off_wells"]
     assert set(wells) == {15.0, 20.0}
     assert wells[15.0]["rx_series1"] == pytest.approx(-0.1, abs=1e-9)
     assert wells[15.0]["rx_series2"] == pytest.approx(0.6, abs=1e-6)
@@ -273,9 +281,9 @@ def test_gate_voltage_in_both_directions():
     assert vg == pytest.approx(3.5)
 
 
-# junction current from the reference ramp
+# junction current from the reference sweep
 
-def test_junction_current_on_the_ramp():
+def test_junction_current_on_the_sweep():
     bias = np.linspace(0.0, 0.9, 10)
     current = 1e-9 * np.exp(bias / 0.05)
     assert junction_current(bias, current, 0.5) == pytest.approx(1e-9 * math.exp(10.0), rel=1e-6)
@@ -283,19 +291,19 @@ def test_junction_current_on_the_ramp():
         (1e-9 * math.exp(10.0) + 1e-9 * math.exp(12.0)) / 2.0, rel=1e-6)
 
 
-def test_junction_current_below_the_ramp_is_zero():
+def test_junction_current_below_the_sweep_is_zero():
     bias = np.linspace(0.1, 0.9, 81)
     assert junction_current(bias, 1e-3 * bias, 0.05) == 0.0
     assert junction_current(bias, 1e-3 * bias, -0.4) == 0.0
 
 
-def test_junction_current_beyond_the_ramp_fails():
+def test_junction_current_beyond_the_sweep_fails():
     bias = np.linspace(0.0, 0.9, 91)
     with pytest.raises(MeasureError, match="beyond"):
         junction_current(bias, 1e-3 * bias, 0.95)
 
 
-def test_junction_current_from_a_falling_ramp_fails():
+def test_junction_current_from_a_falling_sweep_fails():
     bias = np.linspace(0.9, 0.0, 91)
     with pytest.raises(MeasureError, match="does not rise"):
         junction_current(bias, 1e-3 * bias, 0.5)
@@ -313,10 +321,23 @@ def test_files_round_trip(tmp_path):
 
 
 def test_missing_column(tmp_path):
-    columns = [name for name in COMPRESSION_COLUMNS if name != "refb"]
+    columns = [name for name in COMPRESSION_COLUMNS if name != "xcore.gsc_rx"]
     path = benchfiles.write_table(tmp_path / "compression_20.txt", held_table(20.0), ["time"] + columns)
-    with pytest.raises(MeasureError, match="refb"):
+    with pytest.raises(MeasureError, match="xcore.gsc_rx"):
         read_compression(path)
+
+
+def test_missing_reference_column(tmp_path):
+    path = benchfiles.write_table(tmp_path / "reference.txt", reference_table(), ["v-sweep", "refb"])
+    with pytest.raises(MeasureError, match="vrefs#branch"):
+        read_reference(path)
+
+
+def test_missing_reference_sweep_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "reference.txt").unlink()
+    with pytest.raises(MeasureError, match="reference.txt: no such file"):
+        held_compression_figures(tmp_path, LEVELS_DBM, SLOW)
 
 
 @pytest.mark.parametrize("kind", ["truncated", "garbled"])

@@ -36,7 +36,7 @@ SMALL_WINDOW = 10e-9
 
 
 def _columns():
-    columns = ["amp", "ant", "refb", "vrefs#branch"]
+    columns = ["amp", "ant"]
     for bypass, common in BYPASSES.items():
         columns += [f"xcore.{bypass}.{name}" for name in STACK_NODES]
         columns.append(f"xcore.{common}")
@@ -47,6 +47,7 @@ def _columns():
 
 COMPRESSION_COLUMNS = _columns()
 SMALL_SIGNAL_COLUMNS = ["amp", "ant"]
+REFERENCE_COLUMNS = ["refb", "vrefs#branch"]
 
 
 def read_compression(path):
@@ -57,6 +58,11 @@ def read_compression(path):
 def read_small_signal(path):
     """The table of the compression bench's small-signal run."""
     return read_table(path, SMALL_SIGNAL_COLUMNS, min_rows=500)
+
+
+def read_reference(path):
+    """The junction reference's sweep of body bias."""
+    return read_table(path, REFERENCE_COLUMNS, min_rows=100, scale="v-sweep")
 
 
 def dbm(watts):
@@ -116,20 +122,20 @@ def device_stress(drains, sources, gates, bodies):
 
 
 def junction_current(bias, current, forward):
-    """Junction current at a forward bias, from a reference device whose body is ramped up.
+    """Junction current at a forward bias, from a reference device whose body is swept up.
 
-    A bias below the start of the ramp gives no current, and one beyond its end raises.
+    A bias below the start of the sweep gives no current, and one beyond its end raises.
     """
     bias = np.asarray(bias, dtype=float)
     current = np.asarray(current, dtype=float)
     if bias.shape != current.shape or bias.ndim != 1 or len(bias) < 2:
-        raise MeasureError("the reference ramp needs equal bias and current arrays of two points or more")
+        raise MeasureError("the reference sweep needs equal bias and current arrays of two points or more")
     if np.any(np.diff(bias) < 0.0):
         raise MeasureError("the reference bias does not rise")
     if forward <= bias[0]:
         return 0.0
     if forward > bias[-1]:
-        raise MeasureError(f"forward bias {forward:.3f} V is beyond the reference ramp")
+        raise MeasureError(f"forward bias {forward:.3f} V is beyond the reference sweep")
     return float(np.interp(forward, bias, current))
 
 
@@ -187,7 +193,7 @@ def bypass_stress(table, keep):
             worst([pair[0] for pair in stress], "max"), worst([pair[1] for pair in stress], "max"))
 
 
-def compression_figures(small, held, f0_hz, slow):
+def compression_figures(small, held, reference, f0_hz, slow):
     """Gains, compression point, second harmonic at 15 dBm, bypass stress at 20 dBm and the drift
     of every slow node, from a small-signal run and runs held from settled bias.
 
@@ -232,7 +238,7 @@ def compression_figures(small, held, f0_hz, slow):
         "gain_small": pout[0] - pin[0],
         "gain": gain,
         "junction_forward": junction,
-        "junction_current": junction_current(table["refb"], table["vrefs#branch"], junction),
+        "junction_current": junction_current(reference["refb"], reference["vrefs#branch"], junction),
         "well_forward": well,
         "vds_max": vds,
         "vg_max": vg,
@@ -248,7 +254,8 @@ def held_compression_figures(folder, levels, slow, f0_hz=2e9):
     """Printed figures of the compression bench from the tables of its runs in folder."""
     small = read_small_signal(os.path.join(folder, "compression_0.txt"))
     held = {level: read_compression(os.path.join(folder, f"compression_{level:g}.txt")) for level in levels}
-    figures = compression_figures(small, held, f0_hz, slow)
+    reference = read_reference(os.path.join(folder, "reference.txt"))
+    figures = compression_figures(small, held, reference, f0_hz, slow)
     lines = [("gain_small_db", f"{figures['gain_small']:.4f}")]
     lines += [(f"gain_{level:g}dbm_db", f"{figures['gain'][level]:.4f}") for level in levels]
     lines += [
