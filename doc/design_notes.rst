@@ -463,12 +463,142 @@ Off transmit shunt stack at 20 dBm
 
 Judged at each instant, with the threshold taken at the body bias of that instant, the off
 transmit shunt stack conducts at the peaks of a settled 20 dBm swing at ff_1v98_85 (stack bench,
-drawn throw). Its p-wells rise 0.40 to 0.49 V over the lower terminal of each device at the
-peaks, which lowers the threshold from 0.654 V to about 0.48 V, while the gates, which follow the
-drains through their overlap capacitance, rise 0.73 to 0.76 V over the same terminal. Every
-device is 0.22 to 0.27 V over its threshold (-0.268 V of margin on the second). The off receive
-series stack sits at -0.023 V. The earlier figure of -0.031 V took the threshold at the average
-p-well voltage and was read 2 µs from the operating point. No fix has been tried yet.
+drawn throw). Every device is 0.22 to 0.27 V over its threshold (-0.268 V of margin on the
+second), and the off receive series stack sits at -0.023 V. The earlier figure of -0.031 V took
+the threshold at the average p-well voltage and was read 2 µs from the operating point.
+
+Each node of the held run was split into its mean and its 2 GHz phasor over the last 50 ns. The
+gate phasor is given as a fraction of the device's own drain-source phasor, and the peak is the
+gate's highest value over the lower of drain and source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt device
+     - Vds amplitude (V)
+     - Gate fraction
+     - Mean gate over lower terminal (V)
+     - Peak gate over lower terminal (V)
+     - P-well over lower terminal at the peak (V)
+   * - 1 (RF)
+     - 0.863
+     - 0.25
+     - 0.298
+     - 0.738
+     - 0.492
+   * - 2
+     - 0.799
+     - 0.35
+     - 0.452
+     - 0.750
+     - 0.476
+   * - 3
+     - 0.661
+     - 0.45
+     - 0.450
+     - 0.756
+     - 0.453
+   * - 4 (ground)
+     - 0.826
+     - 0.62
+     - 0.174
+     - 0.734
+     - 0.402
+
+Most of the peak is a DC offset. Every off shunt gate sits 0.175 V above its drive and the inner
+nodes sit 0.12 to 0.28 V below ground, while the fundamental adds only 0.21 to 0.51 V. The p-well's
+forward bias at the worst instant then lowers the threshold from 0.654 V to 0.483 V.
+
+The gate offset is the drop across RGCH of 0.33 µA that leaves the four gates. The drive's 1 kΩ
+carries it, and a probe in series with the bypass stack reads 2 nA, so it is not a DC path of the
+circuit. It comes from the device model. A lone shunt device at ff_1v98_85 with its gate grounded
+through 580 kΩ, its body through 100 kΩ and 0.8 V of 2 GHz on its drain settles with its gate 49 mV
+up at 15 ps steps, 45 mV with Gear integration and 82 mV at 5 ps. The kit's bin (nhv_model.21) used
+as a plain model, without the kit's threshold shift, gives 138 mV with its own 40/60 charge
+partition and 54 mV with 50/50. A quasi-static model cannot pass DC through a gate, so this is most
+likely charge that the simulator does not conserve as drain and source change places at every zero
+crossing of Vds. It grows at finer steps. Held at 7.5 ps from the same start, the shunt and series
+common gate nodes rose from 0.177 to 0.192 V and from 0.087 to 0.118 V in 550 ns, still moving, and
+the margin read -0.285 V. The off series gates sit 0.081 V up, about 0.5 µA through RGCS.
+
+The inner nodes are pumped down by the channels, which conduct at the peaks. With the
+drain-source resistors lowered to 9.6 kΩ the inner nodes moved by less than 10 mV and the margin
+read -0.272 V, so their level is set by the conduction and not by RDS.
+
+The swing divides as 0.86, 0.80, 0.66 and 0.83 V against 0.78 V for an even share, and the gates
+ride at 0.25 to 0.62 of their own drain-source swing instead of half way, because every p-well
+couples to the shared deep n-well (0.91 V of swing) and each gate couples to its p-well. The uneven
+share adds at most 0.02 V to a peak, so a rebalance of the MIM capacitors cannot close the row. The
+extraction's coupling is not the cause either. The schematic throw, held for 550 ns from the same
+start (its own nodes only), reads -0.257 V with its gates at 0.35 to 0.58 of their swing and its
+common gate node still rising at 0.27 V.
+
+The series threshold reference (W 1250, 100 fingers) has the 12.5 µm fingers of a drawn half of
+a series device (W 700, 56 fingers). Both take nhv_model.21, and their thresholds at 0.1 µA per
+square agree within 0.01 mV from -0.5 to +0.25 V of body bias (0.5 mV at +0.5 V, where the junction
+current is subtracted), so the reference was kept.
+
+Diagnostic runs held the stack bench for 550 ns from the stored start, with ideal elements added
+to the extracted throw. They had not settled, so they show direction and size only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Margin (V)
+   * - none
+     - -0.268
+   * - both off common gate nodes tied to their drives through 1 kΩ
+     - -0.130 (series stack +0.05 to +0.12)
+   * - 900 kΩ in series with every throw p-well resistor
+     - -0.225
+   * - 9.9 MΩ in series with every throw p-well resistor
+     - -0.210
+   * - 12.3 kΩ across every drain-source resistor
+     - -0.272
+
+Three changes were each held for 550 ns from a settled start of their own, found by the search of
+tools/settle_bias.py (benches/held_run.py --settle, seeded from the stored start) on the extracted
+throw with ideal elements added. None was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Margin (V)
+     - Worst shunt (V)
+     - Worst series (V)
+     - Drift gate, p-well, deep n-well (mV)
+   * - 1: 900 kΩ in series with every throw p-well resistor (1 MΩ)
+     - -0.262
+     - -0.262
+     - -0.080
+     - 3.43, 4.17, 1.71
+   * - 2: attempt 1, with RGCH at 140 kΩ and 6.9 pF from GHC to ground (1.3 µs kept)
+     - -0.181
+     - -0.114
+     - -0.181
+     - 1.20, 4.07, 1.81
+   * - 3: RGCH at 140 kΩ and 6.9 pF from GHC to ground alone
+     - -0.159
+     - -0.159
+     - -0.041
+     - 5.13, 2.44, 1.19
+
+With 1 MΩ wells the p-wells settle about 0.06 V lower, which raises the thresholds, but both common
+gate offsets grow (0.203 V on the shunt, 0.164 V on the series), so the shunt gains only 0.006 V
+and the series stack loses up to 0.057 V. The wells also still moved 4.1 to 4.2 mV over the held
+run, although the search had stopped below 1 mV. A quarter of the shunt common resistor brings the
+shunt offset down to 0.034 V and every shunt device gains 0.11 to 0.17 V, while in attempt 2 the
+series gates rise to 0.256 V. The search for attempt 3 had not met its 1 mV criterion after five
+runs (the fifth, of 4 µs, moved 4.7 mV on the series common gate), so its row is held from the end
+of that run and its gate drift fails. Its shunt offset is 0.039 V, and the shunt stack is still
+0.09 to 0.16 V over, from the inner nodes and the p-wells. No attempt meets the row, so nothing was
+drawn, and the rows that such a change moves were not run: insertion loss, isolation, the switching
+bench's loss after each edge, the replica that copies the gate network, the throw bench's time
+constants, and the throw's DRC and LVS. The second harmonic of attempt 3 was not run from a settled
+start either. Tying the shunt common gate to its drive, which removes more offset than attempt 3,
+gave -45.03 dBc in the harmonic runs below.
 
 Restarting the compression bench from a stored state
 ----------------------------------------------------
@@ -485,13 +615,73 @@ at 20 dBm and -1.58 dB at 24 dBm, so P1dB lies above 24 dBm at ff_1v98_85.
 Second harmonic from settled bias
 ---------------------------------
 
-At 15 dBm from settled bias the transistors give -44.0 dBc at ff_1v98_85 (compression bench),
-against -46.1 dBc from the old 20 ns staircase and -37.2 dBc from the model at the same corner,
-whose off-stack capacitance is fitted with the wells held at 0 V. At the tone's peaks the off
-transmit shunt's p-wells forward-bias by 0.31 to 0.43 V and the off receive series p-wells by
-0.28 to 0.35 V, rising to 0.50 V and 0.42 V at 20 dBm. These junctions conduct a little at the
-peaks and are the likeliest source of the even harmonic, but no run has yet isolated them, and
-no change to the well bias has been tried.
+At 15 dBm from settled bias the transistors give -44.0 dBc at ff_1v98_85 and -43.6 dBc at
+tt_1v80_27 (compression bench), against -46.1 dBc from the old 20 ns staircase and -37.2 dBc from
+the model at ff_1v98_85, whose off-stack capacitance is fitted with the wells held at 0 V. At the
+tone's peaks the off transmit shunt's p-wells forward-bias by 0.31 to 0.43 V and the off receive
+series p-wells by 0.28 to 0.35 V, rising to 0.50 V and 0.42 V at 20 dBm.
+
+The sources were isolated at tt_1v80_27 in copies of the netlist, each throw on its own copy of the
+extracted cell, held for 100 ns from benches/settled/compression_tt_1v80_27_15dbm.ic and read at
+ANT over the last 50 ns. A junction made linear is a fixed capacitor of its value at 3.3 V of
+reverse bias. The reference run reads -43.66 dBc, against -43.64 dBc from the bench's 550 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - none
+     - -43.66
+     - -54.80
+   * - p-well junctions (trsw_pwell) of both throws linear
+     - -42.89
+     - -54.77
+   * - deep n-well junctions (trsw_dnwell) of both throws linear
+     - -47.91
+     - -54.88
+   * - transmit series deep n-well junction linear
+     - -47.76
+     - -55.11
+   * - transmit shunt deep n-well junction linear
+     - -43.76
+     - -54.87
+   * - receive deep n-well junctions linear
+     - -44.04
+     - -54.89
+   * - on devices' drain and source junctions replaced by fixed capacitors
+     - -43.89
+     - -55.02
+   * - bypass stacks removed
+     - -43.71
+     - -55.69
+   * - off transmit shunt common gate tied to its drive through 1 kΩ
+     - -45.03
+     - -61.04
+   * - off receive series common gate tied to its drive through 1 kΩ
+     - -43.79
+     - -55.02
+   * - both deep n-wells linear and both off common gates tied
+     - -54.21
+     - -63.74
+   * - the same, with the p-wells and the on junctions also linear
+     - -52.65
+     - -64.68
+   * - none, 550 ns from the operating point
+     - -53.87
+     - -54.62
+
+Two sources of similar size add at the settled bias. The first is the transmit series deep n-well's
+junction to the substrate, whose depletion capacitance is swung by 1.2 V through the on p-wells.
+The second is the off transmit shunt stack, whose gates settle 0.42 V above their drive at this
+level (0.28 V below it in the run from the operating point, where the harmonic is -53.9 dBc) and
+load the swing at its peaks: with them tied, the tone at ANT rises by 0.06 dB and HD3 falls by 6
+dB. The p-well junctions, the on devices' junctions and the bypass stacks add little. The off
+devices' own drain and source junctions could not be replaced from the settled start, because the
+run stops on a time step too small within 2 ps. From the operating point, with both deep n-wells
+linear, replacing them moved the harmonic from -52.4 to -47.0 dBc, so at that bias they cancel part
+of another source.
 
 Bench times on a loaded host
 ----------------------------

@@ -8,7 +8,8 @@ from .files import read_table
 from .settled import off_margin, threshold_curve
 from .waveforms import worst
 
-# references at 0.1 uA per square: 2500 squares in the series device, 720 in the shunt device
+# references at 0.1 uA per square: 2500 squares in the series reference, 720 in the shunt device.
+# the series reference has the 12.5 um fingers, and so the model bin, of a drawn half
 SERIES_TARGET_A = 250e-6
 SHUNT_TARGET_A = 72e-6
 
