@@ -596,9 +596,9 @@ of that run and its gate drift fails. Its shunt offset is 0.039 V, and the shunt
 0.09 to 0.16 V over, from the inner nodes and the p-wells. No attempt meets the row, so nothing was
 drawn, and the rows that such a change moves were not run: insertion loss, isolation, the switching
 bench's loss after each edge, the replica that copies the gate network, the throw bench's time
-constants, and the throw's DRC and LVS. The second harmonic of attempt 3 was not run from a settled
-start either. Tying the shunt common gate to its drive, which removes more offset than attempt 3,
-gave -45.03 dBc in the harmonic runs below.
+constants, and the throw's DRC and LVS. From a settled start of its own at tt_1v80_27 and 15 dBm
+(the search of the compression bench, held 550 ns), attempt 3 gives a second harmonic of -45.22 dBc
+against -43.64 dBc, and the tone at ANT is 0.06 dB stronger.
 
 Restarting the compression bench from a stored state
 ----------------------------------------------------
