@@ -711,6 +711,14 @@ run stops on a time step too small within 2 ps. From the operating point, with b
 linear, replacing them moved the harmonic from -52.4 to -47.0 dBc, so at that bias they cancel part
 of another source.
 
+The one change tried on the wells was the first threshold attempt above, 1 MΩ in each throw
+p-well's bias path, so that the off p-wells rectify themselves below ground. It was not kept. The
+p-wells settled only 0.06 V lower, the off series stack's margin fell from -0.023 V to -0.080 V as
+both common gate offsets grew, and two drift rows of its held run failed. Its harmonic was not run.
+Both sources found above lie outside the p-wells, so the change that the harmonic asks for is a
+quieter transmit series deep n-well (a larger bias resistor, or a lighter substrate junction) and a
+smaller offset on the off shunt gates, as in the third threshold attempt (-45.22 dBc).
+
 Bench times on a loaded host
 ----------------------------
 
