@@ -91,8 +91,8 @@ each case, and says so plainly where that part is not built yet.
      - A bypass series resistor ten times too large fails no gating row.
      - a planted fault would go uncaught
      - A row of the project's own holds the bypassed time constant to 40 ns.
-     - bypass bench (row bypassed_tau) and the planted fault bypass_resistor_ten_times; the
-       model's fitted time constant is not built yet
+     - bypass bench (row bypassed_tau) and the planted fault bypass_resistor_ten_times; model
+       bench (row model_bypassed_tau at every corner) and the fault bypass_resistor_ten_times_model
    * - R11
      - START followed PULSE, so the replica discharged at the very edge that strobes the
        comparator and the code landed one high.
