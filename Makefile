@@ -93,7 +93,7 @@ datasheet: venv $(SIGNOFF_RUN)/spec/values.csv
 # compression from settled bias at every corner and crossing, into doc/sweeps.rst. a corner
 # without stored starts is searched first, which takes tens of minutes a level
 sweeps: venv netlists
-	$(VENV)/bin/python tools/sweeps.py --settle
+	$(VENV)/bin/python tools/sweeps.py --settle --jobs 4
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Run the compression bench from settled bias at every corner and crossing, and write the table.
 
-    python3 tools/sweeps.py [--settle] [--corner NAME ...] [--table doc/sweeps.rst]
+    python3 tools/sweeps.py [--settle] [--corner NAME ...] [--jobs N] [--table doc/sweeps.rst]
 
 A corner without stored settled starts is searched first with --settle, and otherwise listed as
 not run. Every figure that the bench prints is kept, failures included.
@@ -11,7 +11,9 @@ import datetime
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,13 +36,14 @@ LEADING = ["ip1db_dbm", "gain_small_db", "gain_15dbm_db", "gain_20dbm_db", "gain
            "drift_gate_mv", "drift_pwell_mv", "drift_dnwell_mv"]
 
 
-def sweep_config():
-    """The sign-off configuration with the crossings' corners added and its compression bench alone."""
+def sweep_config(corner):
+    """The sign-off configuration with the crossings' corners added and its compression bench alone,
+    named for the corner, because signoff empties a configuration's run folder when it starts."""
     with open(CONFIGS[0], "rb") as handle:
         base = tomllib.load(handle)
     with open(LIMITS, "rb") as handle:
         locked = {entry["name"] for entry in tomllib.load(handle).get("corner", [])}
-    lines = [f'include = "{LIMITS.relative_to(ROOT)}"', 'name = "sweeps"']
+    lines = [f'include = "{LIMITS.relative_to(ROOT)}"', f'name = "sweeps-{corner}"']
     for table in ("library", "spice"):
         lines += ["", f"[{table}]"] + [f"{key} = {value(entry)}" for key, entry in base.get(table, {}).items()]
     for cell in base.get("cell", []):
@@ -50,7 +53,7 @@ def sweep_config():
             lines += ["", "[[corner]]"] + [f"{key} = {value(entry)}" for key, entry in corner.items()]
     bench = next(entry for entry in base["bench"] if entry["name"] == BENCH)
     lines += ["", "[[bench]]"] + [f"{key} = {value(entry)}" for key, entry in bench.items() if key != "as_printed"]
-    path = ROOT / "build" / "sweeps" / "sweeps.toml"
+    path = ROOT / "build" / "sweeps" / f"sweeps-{corner}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -62,7 +65,7 @@ def run(config, corner):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), BENCH, "--corner", corner, "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     elapsed = time.time() - child
-    folder = ROOT / "build" / "signoff" / f"sweeps.sim.{BENCH}" / "spec" / BENCH / corner
+    folder = ROOT / "build" / "signoff" / f"sweeps-{corner}.sim.{BENCH}" / "spec" / BENCH / corner
     log = folder / "command.log"
     figures = {}
     if log.is_file():
@@ -118,6 +121,7 @@ def main():
     parser.add_argument("--settle", action="store_true", help="search a corner's settled starts when they are missing")
     parser.add_argument("--corner", action="append", help="only these corners; the others keep their table entries")
     parser.add_argument("--table", default=str(ROOT / "doc" / "sweeps.rst"))
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice thread each")
     arguments = parser.parse_args()
 
     order = list(corners())
@@ -125,26 +129,35 @@ def main():
     unknown = [name for name in chosen if name not in order]
     if unknown:
         sys.exit(f"sweeps: no corner {', '.join(unknown)}")
+    if arguments.jobs < 1:
+        sys.exit("sweeps: --jobs must be at least 1")
     path = Path(arguments.table)
     results = read_table(path, order)
-    config = sweep_config()
-    for corner in chosen:
+    lock = threading.Lock()
+
+    def sweep(corner):
         today = datetime.date.today().isoformat()
         missing = [level for level in LEVELS[BENCH] if not start_path(BENCH, corner, level).is_file()]
         if missing and arguments.settle:
             subprocess.run([sys.executable, "tools/settle_bias.py", BENCH, "--corner", corner], cwd=ROOT)
             missing = [level for level in LEVELS[BENCH] if not start_path(BENCH, corner, level).is_file()]
         if missing:
-            results[corner] = {"date": today, "time": "", "figures": {},
-                               "result": "not run: no settled start at " + ", ".join(f"{level:g}" for level in missing)
-                               + f" dBm (python3 tools/settle_bias.py {BENCH} --corner {corner})"}
-            print(f"sweeps: {corner} not run, no settled start")
-            continue
-        print(f"sweeps: {corner}", flush=True)
-        figures, failure, elapsed = run(config, corner)
-        results[corner] = {"date": today, "time": f"{elapsed / 60:.1f} min", "figures": figures,
-                           "result": f"failed: {failure}" if failure else "ran"}
-        path.write_text(table(results, order))
+            entry = {"date": today, "time": "", "figures": {},
+                     "result": "not run: no settled start at " + ", ".join(f"{level:g}" for level in missing)
+                     + f" dBm (python3 tools/settle_bias.py {BENCH} --corner {corner})"}
+            print(f"sweeps: {corner} not run, no settled start", flush=True)
+        else:
+            print(f"sweeps: {corner}", flush=True)
+            figures, failure, elapsed = run(sweep_config(corner), corner)
+            entry = {"date": today, "time": f"{elapsed / 60:.1f} min", "figures": figures,
+                     "result": f"failed: {failure}" if failure else "ran"}
+        with lock:
+            results[corner] = entry
+            path.write_text(table(results, order))
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        for done in [pool.submit(sweep, corner) for corner in chosen]:
+            done.result()
     path.write_text(table(results, order))
     if any(entry["result"].startswith("failed") for entry in results.values()):
         sys.exit("sweeps: a run failed; see the table")

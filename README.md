@@ -64,11 +64,13 @@ deep n-wells must move by no more than 3 mV over the last 500 ns. When the gain 
 1 dB at 24 dBm, 24 dBm is printed as a lower bound (`ip1db_lower_bound = 1`). The 20 dBm stress
 figures and the second harmonic at 15 dBm come from the same runs. Each held run starts from a
 copy of its stored state that is corrected to land on it after four periods, because `.ic` cannot
-set the FETs' internal body nodes. Five of the six stored starts of the compression bench (all
-but 20 dBm at tt_1v80_27) predate the change of its junction reference's ramp to a B-source, and
-until each is found again the compression drift rows stand in the pending list. With settled bias the off
-transmit shunt stack's gates rise 0.27 V above their threshold at the peaks of a 20 dBm swing at
-ff_1v98_85 (stack bench), which stands in the pending list with the other open items. The
+set the FETs' internal body nodes. No source in a held run has a breakpoint, because a breakpoint
+shifts the 15 ps time grid against the tone and the settled bias depends on that phase by tens of
+millivolts, so the junction reference that turns a forward bias into a current is swept in a deck
+of its own. With settled bias the off transmit shunt stack's gates rise 0.27 V above their
+threshold at the peaks of a 20 dBm swing at ff_1v98_85 (stack bench). Three attempts within the
+architecture did not close it (best -0.159 V), so the row stands in the pending list as out of
+reach, and the design notes give its mechanism. The
 calibration logic passes its own bench and its reset test in Icarus. The drawn throw and bypass
 stack pass DRC, LVS and their own rows (throw on-resistance at most 8.14 ohm, bypassed time
 constant at most 32.0 ns with a throw's series gate network as load), and the planted gate
