@@ -626,19 +626,23 @@ on that phase by tens of millivolts. The search settled its states after the cor
 held run spent its first 500 ns before it, so it moved toward the other settled state and turned
 back at the corner, inside the drift window. In a continuous 1100 ns run from a corrected start
 the common gate of the transmit shunt rose by 23.5 mV up to 500 ns and fell after it, while the
-same start with the corner moved to 2 ns moved by at most 0.2 mV over 90 ns. The ramp is now a
-B-source of the same shape, which sets no breakpoint, so the search, the start correction and the
-held runs keep the grid of their own start. The stack bench has no such source, which is why its
-restart stayed within 2.5 mV before the correction.
+same start with the corner moved to 2 ns moved by at most 0.2 mV over 90 ns. The stack bench has
+no such source, which is why its restart stayed within 2.5 mV before the correction.
 
-Every stored start of the compression bench has to be found again for the new ramp. With the
-20 dBm start at tt_1v80_27 found again (three search runs, 21 minutes), its held run drifted by
-at most 0.35 mV on a gate node, 0.33 mV on a p-well and 0.07 mV on a deep n-well (compression
-bench, restart miss 0.71 mV), against 20.1, 11.6 and 2.1 mV before. The other five starts still
-hold states of the old grid. At tt_1v80_27 the 15 dBm run drifted 3.5 mV on a gate node and
-15.9 mV on a deep n-well, and at ff_1v98_85 the worst of the three levels were 8.9, 12.9 and
-8.0 mV. The gain hardly moved: at ff_1v98_85 it is -1.12 dB small-signal, -1.15 dB at 15 dBm,
--1.29 dB at 20 dBm and -1.58 dB at 24 dBm, so P1dB lies above 24 dBm.
+The ramp was first made a B-source of the same shape, which sets no breakpoint. That was not
+enough. Its junction turning on still made ngspice cut the step, and at ff_1v98_85 and 15 dBm the
+p-wells of a held run drifted by up to 15 mV over its first 250 ns and jumped back within the next
+50 ns. The reference is now a DC sweep in a deck of its own (benches/junction_reference.sp), so no
+held run or search has a source with a breakpoint and every run keeps the grid of its own start.
+The sweep also gives the junction's DC current, where the ramp's figure had held the junction's
+displacement current (0.040 µA against 3.2 pA at 0.18 V, tt_1v80_27).
+
+Every stored start of the compression bench was found again for the new deck, each from the old
+start in one or two search runs. Held from them, the runs drift by at most 0.26 mV on a gate node,
+0.76 mV on a p-well and 1.14 mV on a deep n-well at tt_1v80_27, and 1.20, 0.20 and 0.23 mV at
+ff_1v98_85, against 20.1, 11.6 and 11.2 mV at first (`make sweeps`, compression bench). The
+second harmonic at 15 dBm is -43.5 dBc at tt_1v80_27 and -44.0 dBc at ff_1v98_85, and P1dB lies
+above 24 dBm at both.
 
 Second harmonic from settled bias
 ---------------------------------

@@ -176,17 +176,18 @@ each case, and says so plainly where that part is not built yet.
      - The stack and compression benches hold each level from node voltages stored at settled bias
        beside the bench (benches/settled, with the command that found them), print the drift of
        every slow node over their last 500 ns, and judge each off device at every instant with the
-       threshold at that instant's body bias. The settled figure misses: -0.268 V at ff_1v98_85.
+       threshold at that instant's body bias. The settled figure misses: -0.268 V at ff_1v98_85,
+       and three attempts within the architecture reached -0.159 V at best.
      - stack bench (rows off_stack_threshold and stack_drift_*, the planted stale start); the
-       threshold stands in the pending list with its figure
+       threshold stands in the pending list as out of reach, with its figures
    * - V5
      - The compression bench held each level for 20 ns, so P1dB and the 20 dBm stress rows were
        transient figures.
      - P1dB judged unsettled
      - P1dB is interpolated between the small-signal gain and levels held at 15, 20 and 24 dBm from
-       settled bias, and the stress rows are read at the end of the 20 dBm hold. The held runs'
-       drift rows miss until the starts are found again for the new junction reference ramp
-       (pending, with figures).
+       settled bias, and the stress rows are read at the end of the 20 dBm hold. Each held run's
+       start is corrected for the FETs' internal body nodes, and no held run has a source with a
+       breakpoint, so the drift rows are met (at most 1.2 mV against 3 mV).
      - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress and
        compression_drift_*); `make sweeps`
    * - V6

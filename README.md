@@ -239,7 +239,7 @@ doc/trsw_cal_flow.png`.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, run outside CI |
 | `make model` | the model bench at tt_1v80_27; the fitted parameters are left in `build/model/tt_1v80_27.json` (and as an ngspice model card in `build/model/tt_1v80_27.spice`) for the datasheet |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `signoff run` of the whole macro in `build/signoff/trswitch/` (one is made where there is none) and from the sweeps' table |
-| `make sweeps` | the compression bench from settled bias at every corner and crossing, into `doc/sweeps.rst`; a corner without stored settled starts is searched first with `tools/settle_bias.py`, which takes tens of minutes a level |
+| `make sweeps` | the compression bench from settled bias at every corner and crossing, into `doc/sweeps.rst`; a corner without stored settled starts is searched first with `tools/settle_bias.py`, which takes tens of minutes a level; four corners run at once, one ngspice thread each |
 
 `make typical` and `make test` install what they need (a Python virtual environment with numpy,
 scipy, scikit-rf and, for the datasheet's plots, matplotlib, the logic compiled by Icarus Verilog,
