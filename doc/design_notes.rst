@@ -641,14 +641,14 @@ Every stored start of the compression bench was found again for the new deck, ea
 start in one or two search runs. Held from them, the runs drift by at most 0.26 mV on a gate node,
 0.76 mV on a p-well and 1.14 mV on a deep n-well at tt_1v80_27, and 1.20, 0.20 and 0.23 mV at
 ff_1v98_85, against 20.1, 11.6 and 11.2 mV at first (`make sweeps`, compression bench). The
-second harmonic at 15 dBm is -43.5 dBc at tt_1v80_27 and -44.0 dBc at ff_1v98_85, and P1dB lies
+second harmonic at 15 dBm is -43.5 dBc at tt_1v80_27 and -43.8 dBc at ff_1v98_85, and P1dB lies
 above 24 dBm at both.
 
 Second harmonic from settled bias
 ---------------------------------
 
-At 15 dBm from settled bias the transistors give -44.0 dBc at ff_1v98_85 and -43.6 dBc at
-tt_1v80_27 (compression bench), against -46.1 dBc from the old 20 ns staircase and -37.2 dBc from
+At 15 dBm from the first settled starts the transistors gave -44.0 dBc at ff_1v98_85 and -43.6 dBc
+at tt_1v80_27 (compression bench), against -46.1 dBc from the old 20 ns staircase and -37.2 dBc from
 the model at ff_1v98_85, whose off-stack capacitance is fitted with the wells held at 0 V. At the
 tone's peaks the off transmit shunt's p-wells forward-bias by 0.31 to 0.43 V and the off receive
 series p-wells by 0.28 to 0.35 V, rising to 0.50 V and 0.42 V at 20 dBm.

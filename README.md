@@ -44,13 +44,13 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | input 1 dB compression at 2 GHz | >= 20 dBm | above 24 dBm (gain 0.46 dB down at 24 dBm) | ff_1v98_85 | extracted throw and bypass, settled bias | compression |
-| second harmonic at 15 dBm, transistors | | -43.6 dBc | tt_1v80_27 | extracted throw and bypass, settled bias | compression |
+| second harmonic at 15 dBm, transistors | | -43.5 dBc | tt_1v80_27 | extracted throw and bypass, settled bias | compression |
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
 | comparator decision error in time | within 0.08 ns (3 sigma at the slow corners) | 0.034 ns (3 sigma 0.077 ns) | ss_1v62_m40 | schematic | decision |
 | static current, both supplies, IBIAS counted | <= 20 uA | 3.24 uA | tt_1v80_27 | schematic | static |
-| model turn-on against the transistors' | <= 15% | 9.05% | tt_1v80_27 | model, and extracted throw and bypass | model |
+| model turn-on against the transistors' | <= 15% | 5.97% | tt_1v80_27 | model, and extracted throw and bypass | model |
 | second harmonic at 15 dBm, model | stretch <= -55 dBc | -36.99 dBc, missed | tt_1v80_27 | model | model |
 | calibration logic, routed | no violations, no negative slack with a 5% derate | 0 violations, setup slack 9.39 ns, hold slack 0.080 ns | fast corner (hold) | OpenROAD flow | flow |
 
