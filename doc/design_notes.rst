@@ -613,8 +613,11 @@ they sit up to 16 mV from the well at its peak, so in the first period their cha
 wells by up to 7.5 mV. The runner therefore corrects the start. It runs four periods, moves the
 start of every node by the amount that node misses its stored value, and repeats until the slow
 nodes land within 0.1 mV or a trial gains less than a tenth. The miss is printed
-(`restart_miss_20dbm_mv`), and a miss above 1 mV fails the bench, because the stored state is then
-not a state of the bench. Restarted this way 50 ns into a run, a second run followed the first
+for each level, and the largest (`restart_miss_mv`) is held to 1 mV by the rows compression_restart
+and stack_restart, because a stored state that a run cannot land on is not a state of the bench.
+The miss first stopped the bench instead, and in the clean CI run of 2026-12-21 the planted stale
+stack start then gave no drift figure at all, so the fault was reported as not caught. The stale
+start is now caught by stack_restart. Restarted this way 50 ns into a run, a second run followed the first
 within 0.25 mV, against 9 mV with the stored voltages taken as they are. The common gate of the
 transmit series stack, which its bypass follower sets within a period, keeps a miss of 0.3 to
 0.8 mV. The search corrects each of its starts the same way.

@@ -44,7 +44,7 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | input 1 dB compression at 2 GHz | >= 20 dBm | above 24 dBm (gain 0.46 dB down at 24 dBm) | ff_1v98_85 | extracted throw and bypass, settled bias | compression |
-| second harmonic at 15 dBm, transistors | | -43.5 dBc | tt_1v80_27 | extracted throw and bypass, settled bias | compression |
+| second harmonic at 15 dBm, transistors | | -43.5 dBc (-42.4 dBc at ss_1v62_85 in the sweeps) | tt_1v80_27 | extracted throw and bypass, settled bias | compression |
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
