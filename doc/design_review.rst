@@ -178,7 +178,8 @@ each case, and says so plainly where that part is not built yet.
        every slow node over their last 500 ns, and judge each off device at every instant with the
        threshold at that instant's body bias. The settled figure misses: -0.268 V at ff_1v98_85,
        and three attempts within the architecture reached -0.159 V at best.
-     - stack bench (rows off_stack_threshold and stack_drift_*, the planted stale start); the
+     - stack bench (rows off_stack_threshold, stack_restart and stack_drift_*, the planted stale
+       start, caught by stack_restart); the
        threshold stands in the pending list as out of reach, with its figures
    * - V5
      - The compression bench held each level for 20 ns, so P1dB and the 20 dBm stress rows were
@@ -188,8 +189,8 @@ each case, and says so plainly where that part is not built yet.
        settled bias, and the stress rows are read at the end of the 20 dBm hold. Each held run's
        start is corrected for the FETs' internal body nodes, and no held run has a source with a
        breakpoint, so the drift rows are met (at most 1.2 mV against 3 mV).
-     - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress and
-       compression_drift_*); `make sweeps`
+     - compression bench (rows p1db, bypass_junctions, bypass_wells, bypass_gate_stress,
+       compression_restart and compression_drift_*); `make sweeps`
    * - V6
      - The schematic left 0.092 dB of loss margin, and the straps of a drawn throw were estimated
        at 1.5 to 3 ohm.
