@@ -444,7 +444,9 @@ over its last 500 ns, and rows hold each kind to 3 mV, so a stale start fails. F
 start, corrected as described under restarting below, the stack bench at ff_1v98_85 drifted by at
 most 0.08 mV on a gate node, 0.09 mV on a p-well and 0.03 mV on a deep n-well. With the off series
 common gate node of the stored start moved 0.2 V (the planted stale start), the p-wells drifted
-by 25.2 mV and the deep n-wells by 34.9 mV, before the start was corrected.
+by 25.2 mV and the deep n-wells by 34.9 mV, before the start was corrected. With the corrected
+restart the same stale start misses its stored state by 185 mV (row stack_restart) and drifts by
+28.0 mV on a p-well and 35.7 mV on a deep n-well (stack bench on a patched copy, 2026-12-21).
 
 Two ngspice traps were met in the search. A `meas avg` window that ends on or near the last time
 point, and any `find` between time points, misread a node that swings by volts by up to tens of
