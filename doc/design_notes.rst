@@ -744,5 +744,10 @@ Only the three edge runs wait for the whole-switch run, because they need its ca
 width. The bench now runs the reference core beside the whole switch and the three edge runs side by
 side, each ngspice run on one thread, so its time is the whole-switch run plus the longest edge run.
 At tt_1v80_27 it took 7.4 min (5.4 min whole switch, 1.5 min receive run) on a host that was running
-seven other simulations at the same time (`signoff sim` of the switching bench, 2026-12-21). No idle
-host was available to time it again.
+seven other simulations at the same time (`signoff sim` of the switching bench, 2026-12-21).
+
+In the second clean run of 2026-12-21 (`.ci/run` on a clean clone, 47.8 min, about eight
+simulations at once) the switching bench took 520 to 535 s at each corner, and the compression
+bench, which now corrects each restart, 541 to 546 s, over half of its 16 minutes on that loaded
+host. Run one corner at a time beside up to six other simulations, the compression bench took 5.7
+to 6.8 min (`make sweeps`). The calibration bench took up to 307 s of its 10 minutes, as before.
