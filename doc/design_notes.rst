@@ -751,3 +751,5 @@ simulations at once) the switching bench took 520 to 535 s at each corner, and t
 bench, which now corrects each restart, 541 to 546 s, over half of its 16 minutes on that loaded
 host. Run one corner at a time beside up to six other simulations, the compression bench took 5.7
 to 6.8 min (`make sweeps`). The calibration bench took up to 307 s of its 10 minutes, as before.
+On the idle host after that run the switching bench took 4.0 min at ss_1v62_85 (`signoff sim` of
+the switching bench, 2026-12-21), under its 8-minute goal. The other corners were not timed idle.
