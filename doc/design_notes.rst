@@ -728,6 +728,20 @@ Both sources found above lie outside the p-wells, so the change that the harmoni
 quieter transmit series deep n-well (a larger bias resistor, or a lighter substrate junction) and a
 smaller offset on the off shunt gates, as in the third threshold attempt (-45.22 dBc).
 
+Model's bypassed time constant
+------------------------------
+
+The model's row model_bypassed_tau was judged at tt_1v80_27 only, because at ss_1v62_85 its fit
+read 41.3 ns against 40 ns. The fit timed the bypassed fall from the level shifter output's edge
+and drove the network with an ideal step, so the output stage's resistance into the gate network
+was lumped into the bypass stack's constant. The model now gives each gate network its own drive
+resistance (series_tau_drive, shunt_tau_drive), and the bypassed constant is fitted with the
+recorded level shifter output as the network's input. The row is judged at every corner again. In
+the clean run of 2026-12-21 it reads 9.1 to 12.8 ns, the model's turn-on is 5.97% from the
+transistors' at tt_1v80_27, and the planted bypass resistor ten times too large reads 82 ns (model
+bench, model with parameters from the extracted throw and bypass). The bypass bench's own 29 to
+34 ns includes its 1 kΩ drive and the per-gate resistors, which the model carries separately.
+
 Bench times on a loaded host
 ----------------------------
 
