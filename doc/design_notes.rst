@@ -738,7 +738,7 @@ was lumped into the bypass stack's constant. The model now gives each gate netwo
 resistance (series_tau_drive, shunt_tau_drive), and the bypassed constant is fitted with the
 recorded level shifter output as the network's input. The row is judged at every corner again. In
 the clean run of 2026-12-21 it reads 9.1 to 12.8 ns, the model's turn-on is 5.97% from the
-transistors' at tt_1v80_27, and the planted bypass resistor ten times too large reads 82 ns (model
+transistors' at tt_1v80_27, and the planted bypass resistor ten times too large reads 74.7 to 98.4 ns over the corners in that run's fault run (model
 bench, model with parameters from the extracted throw and bypass). The bypass bench's own 29 to
 34 ns includes its 1 kΩ drive and the per-gate resistors, which the model carries separately.
 
