@@ -742,6 +742,56 @@ transistors' at tt_1v80_27, and the planted bypass resistor ten times too large 
 bench, model with parameters from the extracted throw and bypass). The bypass bench's own 29 to
 34 ns includes its 1 kΩ drive and the per-gate resistors, which the model carries separately.
 
+Calibration before the one-shot's bias has settled
+--------------------------------------------------
+
+With VDDH up first and RST_N released about 1 us after VDD18, the calibration settled on code 8
+at tt_1v80_27, two codes short, with CAL_ERR low. The calibration bench starts from the operating
+point, where the one-shot's bias line (pbias) has already settled, so it could not show this. The
+line rises with VDD18 through its 20 x 20 um MIM capacitor and about 4 pF of mirror gates and is
+pulled down by the 1 uA of XMNB2 alone, which takes about 2 us at ss_1v62_m40. The first trials
+run on a small current, so their widths read long (572 ns at code 16 and 71.3 ns at code 8 at
+tt_1v80_27, against 62.0 ns for code 8 on a later CTRL edge), the search clears bit 3, and the code
+in use is short. The trial widths alone still pass both margins in such a run, because the settled
+code's own trial was also long.
+
+The powerup bench now runs the whole macro from 0 V (extracted throw and bypass, every other
+block its schematic, the logic in co-simulation). The supplies ramp in 50 ns, either VDDH or VDD18
+first and the other 0.5 us later, IBIAS rises with VDD18, and CLK, RST_N and CTRL come through
+sky130_fd_sc_hd__buf_2 cells. Each run ends with one CTRL edge 6 us after the release. The width
+at the settled code is the macro's own PULSE on that edge, and the width one code below comes from
+a copy of the one-shot beside the macro, on the same edge, whose code is worked out from
+CAL_CODE. Both widths are set against the replica's settling time in the calibration's own
+trials. A second copy at the settled code holds the copy to the macro (powerup_copy), and the bias
+line's movement before the edge shows that the one-shot has settled (powerup_bias_settled).
+
+A release 1 us after the later supply gives code 8 in every corner but ss_1v62_85 (code 14, right),
+with excesses of -6.11, -3.16 and -6.58 ns at tt_1v80_27, ss_1v62_m40 and ff_1v98_85. These runs
+stay as the listed miss powerup_short_excess. The delay was first searched with VDDH first at 1,
+2, 3 and 4 us at every corner, on the bench's first deck (xtrtol 7, edge 1.1 us after CAL_DONE).
+Every corner but ss_1v62_m40 had the right code from 2 us. At ss_1v62_m40 the present deck gives
+code 8 at 2 us and code 9, the right one, at 2.25 and 2.5 us, where the code 8 trial reads 67.64
+and 66.92 ns against a settling time of 68.62 ns. No circuit was changed. RST_N must therefore rise
+at least 2.25 us after the later of the supplies and IBIAS, which the rows powerup_excess and
+powerup_shortfall judge at every corner in both supply orders. At that delay the least excess is
+0.87 ns (ff_1v98_85) and the least shortfall 1.76 ns (ss_1v62_85) (`signoff sim` of the powerup
+bench at each corner, 2026-12-22). Each corner took 16 to 17 minutes with the four corners run at
+once, sixteen ngspice runs on eight cores. One corner alone was not timed; single runs of the
+present deck took 6.3 to 6.9 minutes beside one other run.
+
+Two effects showed while the bench was built. Each pulse lifts the bias line by about 3 mV, which
+decays over a few hundred nanoseconds, so a pulse 0.5 us after another was 0.6 to 1.1 ns longer
+than a lone one (ff_1v98_85, runs at xtrtol 7). The calibration's trials come 0.6 to 0.7 us
+apart, so the width on a lone CTRL edge is below the settled code's trial width (67.10 ns against
+67.71 ns at ff_1v98_85), and the excess in use is smaller than the calibration bench's (0.87 ns
+against 1.46 ns). The bench
+therefore judges one edge, 1.6 us or more after CAL_DONE. The width also moved with the time step
+while xtrtol was 7, as in the other whole-macro benches: 66.56 ns at a 0.1 ns maximum step and
+67.00 ns at 0.5 ns (ff_1v98_85, VDDH first, 2 us). With trtol at 1, where the logic's bridges put
+it, the same run reads 67.10, 67.09 and 67.10 ns at 0.1, 0.25 and 0.5 ns, so the bench keeps trtol
+at 1 and a 0.5 ns step. The switching and static benches still run at xtrtol 7 and were not run
+again for this.
+
 Bench times on a loaded host
 ----------------------------
 

@@ -139,9 +139,10 @@ each case, and says so plainly where that part is not built yet.
    * - S3
      - Calibration started before IBIAS had settled gives a wrong code with no error.
      - wrong code in use
-     - RST_N may rise only after both supplies and IBIAS have settled; the datasheet and the port
-       table say so.
-     - the rule of use under the port table in the README (no bench)
+     - RST_N rises at least 2.25 us after the later of the supplies and IBIAS; the datasheet and
+       the port table say so.
+     - powerup bench, every corner, both supply orders: rows powerup_excess and powerup_shortfall
+       at 2.25 us; powerup_short_excess at 1 us, a listed miss
    * - V1
      - The replica was still scaled from the first gate network, so its settling time at
        ss_1v62_85 (94.6 ns) was 1.4 times what the bypassed network needs, and it did not show

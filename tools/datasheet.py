@@ -37,6 +37,8 @@ TABLE = [
     ("cal_cycles", "Calibration time"),
     ("cal_excess", "Width at the settled code less the replica's settling time"),
     ("cal_shortfall", "Replica's settling time less the width one code below"),
+    ("powerup_excess", "Width on a CTRL edge after power-up less the replica's settling time"),
+    ("powerup_shortfall", "Replica's settling time less the width one code below, after power-up"),
     ("static_current", "Static current, both supplies, clock stopped"),
     ("edge_charge", "Supply charge per CTRL edge"),
     ("model_agreement", "Model turn-on against the transistors'"),
@@ -348,9 +350,11 @@ Ports
 Rules of use
 ------------
 
-RST_N must be released only after both supplies and IBIAS have settled. CTRL must be held still until
-CAL_DONE is high, because the calibration uses the one-shot and the replica. CLK may be stopped once
-CAL_DONE is high. The settled code stays until RST_N is asserted again.
+RST_N must rise at least 2.25 us after the later of VDD18, VDDH and IBIAS has reached its level. The
+one-shot's bias takes about 2 us to settle after VDD18 rises, and a trial run on a low bias leaves the
+code short with CAL_ERR low. CTRL must be held still until CAL_DONE is high, because the calibration
+uses the one-shot and the replica. CLK may be stopped once CAL_DONE is high. The settled code stays
+until RST_N is asserted again.
 
 Performance
 -----------

@@ -48,6 +48,9 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | calibration cycles | <= 80 | 34 | every corner | schematic | calibration |
 | width at the settled code less settling time | >= 0 | 1.46 ns (0.21 ns over ten mismatch samples) | ff_1v98_85 | schematic | calibration |
 | settling time less width one code below | >= 0 | 0.97 ns (0.35 ns over ten mismatch samples) | ss_1v62_85 | schematic | calibration |
+| width on a control edge after power-up less settling time, RST_N 2.25 us after the later supply | >= 0 | 0.87 ns | ff_1v98_85 | whole macro from 0 V, extracted throw and bypass | powerup |
+| settling time less width one code below, after the same power-ups | >= 0 | 1.76 ns | ss_1v62_85 | whole macro from 0 V, extracted throw and bypass | powerup |
+| the same excess with RST_N 1 us after the later supply | >= 0 | -6.58 ns, a listed miss (code 8) | ff_1v98_85 | whole macro from 0 V, extracted throw and bypass | powerup |
 | comparator decision error in time | within 0.08 ns (3 sigma at the slow corners) | 0.034 ns (3 sigma 0.077 ns) | ss_1v62_m40 | schematic | decision |
 | static current, both supplies, IBIAS counted | <= 20 uA | 3.24 uA | tt_1v80_27 | schematic | static |
 | model turn-on against the transistors' | <= 15% | 5.97% | tt_1v80_27 | model, and extracted throw and bypass | model |
@@ -175,10 +178,11 @@ transistors then do not reach 90% within 250 ns of the edge, so the agreement is
 | CAL_ERR | output | 1.8 V | high when the search ended at either end of the range; the code is then 31 |
 | VDD18, VDDH, VSS | supply | | 1.8 V and 3.3 V within 10%, ground |
 
-RST_N must rise only after both supplies are within range and IBIAS has settled. A bias current
-that is still rising during the first trial lengthens that trial's width and can clear a bit that
-should stay set, which gives a short code with CAL_ERR low. With VDD18 absent the level shifters
-rest with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE
+RST_N must rise at least 2.25 us after the later of VDD18, VDDH and IBIAS has reached its level.
+The one-shot's bias line rises with VDD18 and is pulled down by 1 uA, so it settles about 2 us
+later at ss_1v62_m40. A trial run before that has a long width and can clear a bit that should
+stay set, which gives a short code with CAL_ERR low (powerup bench). With VDD18 absent the level
+shifters rest with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE
 rises; an edge during calibration voids the trial in progress, which is then repeated.
 
 ## Calibration logic flow
