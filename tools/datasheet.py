@@ -354,7 +354,8 @@ RST_N must rise at least 2.25 us after the later of VDD18, VDDH and IBIAS has re
 one-shot's bias takes about 2 us to settle after VDD18 rises, and a trial run on a low bias leaves the
 code short with CAL_ERR low. CTRL must be held still until CAL_DONE is high, because the calibration
 uses the one-shot and the replica. CLK may be stopped once CAL_DONE is high. The settled code stays
-until RST_N is asserted again.
+until RST_N is asserted again. The turn-on figures hold for a code found at the VDDH of use, so RST_N
+is pulsed to calibrate again after VDDH has moved.
 
 Performance
 -----------

@@ -39,7 +39,7 @@ the extracted loss. Every other block is its schematic. Each row names its bench
 | figure | limit | result | worst at | source | bench |
 | --- | --- | --- | --- | --- | --- |
 | whole circuit calibrates and switches | works | works at every corner | | extracted throw and bypass | switching |
-| turn-on time, control at 50% to envelope at 90% | <= 250 ns (stretch 150 ns) | 71.2 ns | ss_1v62_85 | extracted throw and bypass | switching |
+| turn-on time, control at 50% to envelope at 90%, code found at the VDDH of use | <= 250 ns (stretch 150 ns) | 71.2 ns | ss_1v62_85 | extracted throw and bypass | switching |
 | turn-on after a second edge at 80% of the pulse | <= 250 ns | 51.4 ns | ss_1v62_85 | extracted throw and bypass | switching |
 | insertion loss at 2 GHz, bypass off | <= 1.5 dB | 1.422 dB | ss_1v62_85 | extracted throw and bypass | sparam |
 | isolation at 2 GHz | >= 20 dB | 26.8 dB | ss_1v62_85 | extracted throw and bypass | sparam |
@@ -178,12 +178,14 @@ transistors then do not reach 90% within 250 ns of the edge, so the agreement is
 | CAL_ERR | output | 1.8 V | high when the search ended at either end of the range; the code is then 31 |
 | VDD18, VDDH, VSS | supply | | 1.8 V and 3.3 V within 10%, ground |
 
-RST_N must rise at least 2.25 us after the later of VDD18, VDDH and IBIAS has reached its level.
-The one-shot's bias line rises with VDD18 and is pulled down by 1 uA, so it settles about 2 us
-later at ss_1v62_m40. A trial run before that has a long width and can clear a bit that should
-stay set, which gives a short code with CAL_ERR low (powerup bench). With VDD18 absent the level
-shifters rest with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE
-rises; an edge during calibration voids the trial in progress, which is then repeated.
+RST_N must rise at least 2.25 us after the later of VDD18, VDDH and IBIAS has reached its level. The
+one-shot's bias line rises with VDD18 and is pulled down by 1 uA, so it settles about 2 us later at
+ss_1v62_m40. A trial run before that has a long width and can clear a bit that should stay set,
+which gives a short code with CAL_ERR low (powerup bench). With VDD18 absent the level shifters rest
+with the receive throw selected and the bypass off. CTRL should be held still until CAL_DONE rises;
+an edge during calibration voids the trial in progress, which is then repeated. The turn-on figures
+hold for a code found at the VDDH of use, so RST_N is pulsed to calibrate again after VDDH has
+moved.
 
 ## Calibration logic flow
 
