@@ -817,3 +817,8 @@ host. Run one corner at a time beside up to six other simulations, the compressi
 to 6.8 min (`make sweeps`). The calibration bench took up to 307 s of its 10 minutes, as before.
 On the idle host after that run the switching bench took 4.0 min at ss_1v62_85 (`signoff sim` of
 the switching bench, 2026-12-21), under its 8-minute goal. The other corners were not timed idle.
+
+The clean run of 2026-12-22 (`.ci/run` on a clean clone, 39.8 min) added the powerup bench, four
+ngspice runs side by side at each corner. It took 997 to 1031 s at each corner, under half of its
+40 minutes, while the other benches ran beside it. In the same run the switching bench took 203 to
+248 s, the compression bench 243 to 249 s and the slowest decision sample 307 s.

@@ -93,7 +93,7 @@ def limit_text(row):
 
 # benches that carry the drawn throw and bypass stack: the throw on its extraction, the bypass stack
 # on Magic's netlist, every other block as its schematic
-DRAWN_BENCHES = {"switching", "sparam", "compression", "stack", "static"}
+DRAWN_BENCHES = {"switching", "sparam", "compression", "stack", "static", "powerup"}
 
 
 def source_text(row):
@@ -397,7 +397,8 @@ Stability and start-up
 ----------------------
 
 The macro contains no feedback amplifier and no self-biased block, so no stability or start-up figure
-applies. The comparator's preamplifier stages are open loop and auto-zeroed.
+applies. The comparator's preamplifier stages are open loop and auto-zeroed. The whole macro is run from
+0 V with either supply first, and its calibration after that power-up is in the performance table.
 
 Layout
 ------

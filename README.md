@@ -28,7 +28,7 @@ scaled replica of the bypassed gate network, and then stops its clock.
 ## Results
 
 The figures below come from `signoff run` of `signoff/trswitch.toml` on a clean clone on
-2026-12-21, and give the worst of the four corners of the locked rows. `doc/datasheet.rst`, with
+2026-12-22, and give the worst of the four corners of the locked rows and of the power-up rows. `doc/datasheet.rst`, with
 its plots, was written from the same run by `make datasheet`. The throw
 and the bypass stack are drawn: the throw is simulated on the project's extraction (fingers
 merged, Magic's linear well capacitance left to the junction leaves) and the bypass stack on
@@ -271,8 +271,10 @@ samples where a row asks for them, plus the planted faults. `signoff/trsw_throw.
 alone) with its own planted fault. Each run ends with its verdict, the whole macro's last, and
 only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are
 not built yet, stand in `signoff/pending` with their figures and reasons, which gives `SIGNOFF
-OPEN`. The clean run of 2026-12-21 ended with `SIGNOFF PASS` for the throw and the bypass stack
-and `SIGNOFF OPEN` for the whole macro, with every planted fault caught.
+OPEN`. The clean run of 2026-12-22 ended with `SIGNOFF PASS` for the throw and the bypass stack
+and `SIGNOFF OPEN` for the whole macro, with every planted fault caught. Its two misses are both in
+the pending list: the off-stack threshold, out of reach, and the power-up with RST_N released 1 us
+after the later supply, earlier than the datasheet allows.
 
 ## Layout of the repository
 
