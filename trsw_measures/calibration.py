@@ -74,16 +74,39 @@ def calibration_trials(t, pulse, start, replica, bits, vdd, vddh, after, before)
     return found
 
 
-def calibration_margins(trials, code):
-    """Settling time, and the margins of the settled code and the code below it, in s.
+def trial_settle(trials):
+    """The replica's settling time over the trials, in s.
 
     Every trial starts the replica from the same reset state, so the median settling time of the
-    trials stands for all of them. A repeated code keeps its last trial.
+    trials stands for all of them.
     """
-    by_code = {trial["code"]: trial for trial in trials}
     settles = [trial["settle"] for trial in trials if trial["settle"] is not None]
     if not settles:
         raise MeasureError("the replica never reached 90% within a pulse")
+    return float(np.median(settles))
+
+
+def search_outcome(table, level):
+    """Reset release, CAL_DONE, cycles between them, settled code and error flag of one run."""
+    time = table["time"]
+    released = crossing(time, table["rst_n"], level, "rise")
+    done = crossing(time, table["cal_done"], level, "rise", released)
+    return {
+        "released": released,
+        "done": done,
+        "cycles": clock_edges(time, table["clk"], level, released, done),
+        "code": code_at(time, [table[name] for name in CODE_BITS], level, done + RESULT_DELAY),
+        "cal_err": int(value_at(time, table["cal_err"], done + RESULT_DELAY) > level),
+    }
+
+
+def calibration_margins(trials, code):
+    """Settling time, and the margins of the settled code and the code below it, in s.
+
+    A repeated code keeps its last trial.
+    """
+    by_code = {trial["code"]: trial for trial in trials}
+    settle = trial_settle(trials)
     if code not in by_code:
         raise MeasureError(f"the settled code {code} was never tried")
     if code - 1 not in by_code:
@@ -91,7 +114,6 @@ def calibration_margins(trials, code):
 
     above = by_code[code]
     below = by_code[code - 1]
-    settle = float(np.median(settles))
     excess = above["width"] - settle
     shortfall = settle - below["width"]
     step = above["width"] - below["width"]
@@ -115,14 +137,9 @@ def calibration_figures(table):
     vddh = float(np.median(table["vddh"]))
     if not vdd > 0.0 or not vddh > 0.0:
         raise MeasureError(f"supply levels {vdd:g} V and {vddh:g} V are not both positive")
-    bits = [table[name] for name in CODE_BITS]
+    outcome = search_outcome(table, vdd / 2)
 
-    released = crossing(time, table["rst_n"], vdd / 2, "rise")
-    done = crossing(time, table["cal_done"], vdd / 2, "rise", released)
-    cycles = clock_edges(time, table["clk"], vdd / 2, released, done)
-    code = code_at(time, bits, vdd / 2, done + RESULT_DELAY)
-    error = int(value_at(time, table["cal_err"], done + RESULT_DELAY) > vdd / 2)
-
-    trials = calibration_trials(time, table["pulse"], table["xcal.start"], table["xcal.xrep.rep"], bits, vdd, vddh,
-                                released, done)
-    return {"cycles": cycles, "code": code, "cal_err": error, **calibration_margins(trials, code)}
+    trials = calibration_trials(time, table["pulse"], table["xcal.start"], table["xcal.xrep.rep"],
+                                [table[name] for name in CODE_BITS], vdd, vddh, outcome["released"], outcome["done"])
+    return {"cycles": outcome["cycles"], "code": outcome["code"], "cal_err": outcome["cal_err"],
+            **calibration_margins(trials, outcome["code"])}

@@ -1,10 +1,10 @@
 import numpy as np
 
 from .arrays import waveform
-from .calibration import RESULT_DELAY, calibration_trials, clock_edges, code_at
+from .calibration import calibration_trials, search_outcome, trial_settle
 from .errors import MeasureError
 from .files import read_table
-from .switching import CODE_BITS, value_at
+from .switching import CODE_BITS
 from .waveforms import crossing, high_time
 
 POWERUP_COLUMNS = ["vdd18", "vddh", "clk", "rst_n", "ctrl", "cal_done", "cal_err", *CODE_BITS, "xdut.pulse",
@@ -35,8 +35,8 @@ def span(t, v, start, stop):
 def powerup_figures(table):
     """Calibration and settled pulse figures of one power-up run, times in s.
 
-    The replica's settling time is the median over the calibration's own trials, as in the
-    calibration bench, because every trial starts it from the same reset. The widths come from
+    The replica's settling time comes from the calibration's own trials, as in the calibration
+    bench. The widths come from
     the first rising control edge after CAL_DONE: the macro's own PULSE at the settled code, and
     two copies of the one-shot beside it, one at the settled code (to show that the copy follows
     the macro) and one at the code below. The bias drift is the one-shot's bias line over
@@ -51,28 +51,19 @@ def powerup_figures(table):
     if not vdd > 0.0 or not vddh > 0.0:
         raise MeasureError(f"final supply levels {vdd:g} V and {vddh:g} V are not both positive")
     level = vdd / 2
-    bits = [table[name] for name in CODE_BITS]
-
-    released = crossing(time, table["rst_n"], level, "rise")
-    done = crossing(time, table["cal_done"], level, "rise", released)
-    cycles = clock_edges(time, table["clk"], level, released, done)
-    code = code_at(time, bits, level, done + RESULT_DELAY)
-    error = int(value_at(time, table["cal_err"], done + RESULT_DELAY) > level)
+    outcome = search_outcome(table, level)
 
     trials = calibration_trials(time, table["xdut.pulse"], table["xdut.xcal.start"], table["xdut.xcal.xrep.rep"],
-                                bits, vdd, vddh, released, done)
-    settles = [trial["settle"] for trial in trials if trial["settle"] is not None]
-    if not settles:
-        raise MeasureError("the replica never reached 90% within a pulse")
-    settle = float(np.median(settles))
+                                [table[name] for name in CODE_BITS], vdd, vddh, outcome["released"], outcome["done"])
+    settle = trial_settle(trials)
 
-    edge = crossing(time, table["ctrl"], level, "rise", done)
+    edge = crossing(time, table["ctrl"], level, "rise", outcome["done"])
     macro, same, below = (high_time(time, table[name], level, edge - PULSE_SEARCH)
                           for name in ("xdut.pulse", "pulse_same", "pulse_below"))
     return {
-        "cycles": cycles,
-        "code": code,
-        "cal_err": error,
+        "cycles": outcome["cycles"],
+        "code": outcome["code"],
+        "cal_err": outcome["cal_err"],
         "settle": settle,
         "width": macro,
         "width_below": below,
